@@ -107,7 +107,7 @@ module leycal_ctrl (
             votes_seen <= 2'd0;
             check_up   <= 1'b0;
         end else if (decide) begin
-            unique case (state)
+            case (state)
                 SETTLE: begin
                     if (count == 2'(SETTLE_PERIODS)) begin
                         code[9]   <= cmp;
