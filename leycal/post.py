@@ -60,6 +60,37 @@ def chain(folder):
     }
 
 
+DECC_PERIODS = {0: 2, 511: 3, 512: 4, 1023: 5}
+DECC_GAIN_PERIOD = 6
+DECC_GAIN_FF = 4.0
+
+
+def decc(folder):
+    """DECC step, range and DNL from every tap of the DC sweep, scaled by the measured charge."""
+    sweep = measure.read_table(folder / "decc_taps.txt")
+    taps = measure.column(sweep, "v(xafe.tap)")
+    if taps.size != 1024:
+        raise MeasureError(f"the sweep holds {taps.size} codes, not 1024")
+    vref = float(np.mean(measure.column(sweep, "v(xafe.vref)")))
+
+    table = measure.read_table(folder / "decc_tran.txt")
+    time = table["time"]
+    output = differential(table, "v(xafe.csa_outp)", "v(xafe.csa_outn)")
+    signal = measure.column(table, "v(dcs)")
+    read = {code: period_time(period, 29.9) for code, period in DECC_PERIODS.items()}
+    at_gain = period_time(DECC_GAIN_PERIOD, 29.9)
+    gain = (measure.sample(time, output, at_gain) - measure.sample(time, output, read[512])) / DECC_GAIN_FF
+    codes = list(read)
+    outputs = [measure.sample(time, output, read[code]) for code in codes]
+    nulled = [measure.sample(time, signal, read[code]) for code in codes]
+    factor = measure.charge_factor(codes, outputs, taps, vref, gain, nulled)
+    figures = measure.decc_figures(taps, vref, factor)
+    figures["gain_mv_per_ff"] = gain * 1e3
+    figures["charge_ff_per_v"] = factor
+    figures["worst_null_mv"] = max(abs(value) for value in outputs) * 1e3
+    return figures
+
+
 SETTLE_EDGE = period_time(3, 17)
 
 
@@ -98,7 +129,7 @@ def worst(*values):
     return max(values)
 
 
-BENCHES = {"chain": chain, "settle": settle, "linearity": linearity}
+BENCHES = {"chain": chain, "decc": decc, "settle": settle, "linearity": linearity}
 
 
 def main(argv=None):

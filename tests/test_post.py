@@ -116,3 +116,50 @@ def test_worst_in_both_orders():
 
 def test_main_rejects_unknown_bench(capsys):
     assert post.main(["nothing"]) == 2
+
+
+# ---------------------------------------------------------------- DECC
+
+def decc_tables(path, factor=102.4, gain=0.02, bad_tap=None, codes=1024):
+    taps = 2.5 * np.arange(codes) / 1024
+    if bad_tap is not None:
+        taps[bad_tap] += 0.4 * 2.5 / 1024
+    vref = 1.25
+    write_table(path / "decc_taps.txt", {"v-sweep": np.arange(codes, dtype=float), "v(xafe.tap)": taps,
+                                         "v(xafe.vref)": np.full(codes, vref)})
+    time = np.linspace(30e-6, 75.8e-6, 4581)
+    output = np.zeros(time.size)
+    signal = np.zeros(time.size)
+    schedule = [(post.DECC_PERIODS[code], code, -0.25 * (512 - code)) for code in post.DECC_PERIODS]
+    schedule.append((post.DECC_GAIN_PERIOD, 512, post.DECC_GAIN_FF))
+    for period, code, null in schedule:
+        mask = time >= post.period_time(period, 4)
+        signal[mask] = null
+        output[mask] = gain * (factor * (vref - 2.5 * code / 1024) + null)
+    write_table(path / "decc_tran.txt", {"time": time, "v(xafe.csa_outp)": 1.65 + output / 2,
+                                         "v(xafe.csa_outn)": 1.65 - output / 2, "v(dcs)": signal})
+
+
+def test_decc_figures_from_tables(tmp_path):
+    decc_tables(tmp_path)
+    figures = post.decc(tmp_path)
+    assert figures["step_ff"] == pytest.approx(0.25, rel=1e-4)
+    assert figures["range_ff"] == pytest.approx(127.75, rel=1e-4)
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-3)
+    assert figures["gain_mv_per_ff"] == pytest.approx(20, rel=1e-6)
+
+
+def test_decc_half_charge_halves_the_step(tmp_path):
+    decc_tables(tmp_path, factor=51.2)
+    assert post.decc(tmp_path)["step_ff"] == pytest.approx(0.125, rel=1e-4)
+
+
+def test_decc_bad_tap_shows_in_dnl(tmp_path):
+    decc_tables(tmp_path, bad_tap=700)
+    assert post.decc(tmp_path)["dnl_lsb"] == pytest.approx(0.4, rel=1e-2)
+
+
+def test_decc_short_sweep_fails(tmp_path):
+    decc_tables(tmp_path, codes=512)
+    with pytest.raises(MeasureError):
+        post.decc(tmp_path)
