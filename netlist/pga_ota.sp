@@ -5,23 +5,23 @@
 .subckt pga_ota AVDD VSS INP INN OUTP OUTN VOCM IBN PH1 PH1B PH2 PH2B
 
 * bias master and references
-XMB   IBN  IBN  VSS  VSS  sg13_hv_nmos w=2u   l=2u  ng=1  $ 5 uA master, long l for mirror accuracy
-XMBP  VBP  IBN  VSS  VSS  sg13_hv_nmos w=2u   l=2u  ng=1  $ 5 uA into the PMOS reference
+XMB   IBN  IBN  VSS  VSS  sg13_hv_nmos w=2u   l=2u  ng=1  $ 4.9 uA from the bias cell (3.7 to 6.5 uA over corners), long l for mirror accuracy
+XMBP  VBP  IBN  VSS  VSS  sg13_hv_nmos w=2u   l=2u  ng=1  $ 1x master into the PMOS reference
 XMRP  VBP  VBP  AVDD AVDD sg13_hv_pmos w=4u   l=2u  ng=1  $ 1/3 of the top sources
-XMRC  VBNC VBP  AVDD AVDD sg13_hv_pmos w=4u   l=2u  ng=1  $ 5 uA into the NMOS cascode stack
+XMRC  VBNC VBP  AVDD AVDD sg13_hv_pmos w=4u   l=2u  ng=1  $ 1x master into the NMOS cascode stack
 XMNC1 VBNC VBNC NCS  VSS  sg13_hv_nmos w=2.7u l=1u  ng=1  $ density of the NMOS cascodes
 XMNC2 NCS  VBNC VSS  VSS  sg13_hv_nmos w=1u   l=4u  ng=1  $ about 0.4 V across the bottom sources
-XMPM  VBPC IBN  VSS  VSS  sg13_hv_nmos w=2u   l=2u  ng=1  $ 5 uA into the PMOS cascode stack
+XMPM  VBPC IBN  VSS  VSS  sg13_hv_nmos w=2u   l=2u  ng=1  $ 1x master into the PMOS cascode stack
 XMPC1 VBPC VBPC PCS  AVDD sg13_hv_pmos w=3.3u l=1u  ng=1  $ density of the PMOS cascodes
 XMPC2 PCS  VBPC AVDD AVDD sg13_hv_pmos w=1.5u l=2u  ng=1  $ about 0.3 V across the top sources, for output swing
 
 * input pair and tail
-XMT   TAIL IBN  VSS  VSS  sg13_hv_nmos w=6u   l=2u  ng=1  $ 15 uA tail
-XM1   FL   INP  TAIL VSS  sg13_hv_nmos w=10u  l=1u  ng=1  $ about 100 uS at 7.5 uA
-XM2   FR   INN  TAIL VSS  sg13_hv_nmos w=10u  l=1u  ng=1  $ about 100 uS at 7.5 uA
+XMT   TAIL IBN  VSS  VSS  sg13_hv_nmos w=6u   l=2u  ng=1  $ 3x master, 14.7 uA tail
+XM1   FL   INP  TAIL VSS  sg13_hv_nmos w=10u  l=1u  ng=1  $ about 100 uS at 7.3 uA
+XM2   FR   INN  TAIL VSS  sg13_hv_nmos w=10u  l=1u  ng=1  $ about 100 uS at 7.3 uA
 
 * folded cascode
-XM3   FL   VBP  AVDD AVDD sg13_hv_pmos w=12u  l=2u  ng=1  $ 15 uA, 7.5 uA to each side
+XM3   FL   VBP  AVDD AVDD sg13_hv_pmos w=12u  l=2u  ng=1  $ 3x master, half to each side
 XM4   FR   VBP  AVDD AVDD sg13_hv_pmos w=12u  l=2u  ng=1
 XM5   OUTN VBPC FL   AVDD sg13_hv_pmos w=10u  l=1u  ng=1  $ folding pole well above the loop's unity gain
 XM6   OUTP VBPC FR   AVDD sg13_hv_pmos w=10u  l=1u  ng=1

@@ -4,6 +4,11 @@
 * The including deck sets cmis, drives every drv_* node at DVDD level and
 * reads lg_cmp.
 
+* Every node gets 1e-12 S to ground. Nodes between off switches (tree
+* branches, the comparator tail in reset) are otherwise held only by
+* subthreshold leakage and stall Newton with "timestep too small".
+.options rshunt=1e12
+
 * supplies
 VAVDD      avdd_src 0 pwl(0 0 10u {vdd})
 RAVDD      avdd_src AVDD 1
