@@ -4,12 +4,13 @@
 """Reads what a bench deck wrote in $SIGNOFF_DIR and prints its figures as 'name = value'."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from leycal import measure
+from leycal import decoder, measure
 from leycal.measure import MeasureError
 
 # ---------------------------------------------------------------- channel timing
@@ -65,13 +66,37 @@ DECC_GAIN_PERIOD = 6
 DECC_GAIN_FF = 4.0
 
 
-def decc(folder):
-    """DECC step, range and DNL from every tap of the DC sweep, scaled by the measured charge."""
-    sweep = measure.read_table(folder / "decc_taps.txt")
-    taps = measure.column(sweep, "v(xafe.tap)")
-    if taps.size != 1024:
-        raise MeasureError(f"the sweep holds {taps.size} codes, not 1024")
-    vref = float(np.mean(measure.column(sweep, "v(xafe.vref)")))
+def read_taps(path):
+    """String node voltages from 'tapN = volts' lines; node 0 is VSS."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    nodes = {0: 0.0}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*tap(\d+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: not a tap line: {line.strip()}")
+        try:
+            nodes[int(match[1])] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {match[2]}") from None
+    missing = [k for k in range(1025) if k not in nodes]
+    if missing:
+        raise MeasureError(f"{path}: {len(missing)} string nodes missing, first {missing[0]}")
+    values = np.array([nodes[k] for k in range(1025)])
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    return values
+
+
+def decc(folder, netlist="netlist/decc_dac.sp"):
+    """DECC step, range and DNL from the string node that the tree selects for every code."""
+    nodes = read_taps(folder / "decc_taps.txt")
+    route = decoder.decode_all(netlist)
+    taps = nodes[route]
+    vref = nodes[512]
 
     table = measure.read_table(folder / "decc_tran.txt")
     time = table["time"]
@@ -85,6 +110,7 @@ def decc(folder):
     nulled = [measure.sample(time, signal, read[code]) for code in codes]
     factor = measure.charge_factor(codes, outputs, taps, vref, gain, nulled)
     figures = measure.decc_figures(taps, vref, factor)
+    figures["codes_misrouted"] = int(np.sum(np.array(route) != np.arange(len(route))))
     figures["gain_mv_per_ff"] = gain * 1e3
     figures["charge_ff_per_v"] = factor
     figures["worst_null_mv"] = max(abs(value) for value in outputs) * 1e3

@@ -120,13 +120,13 @@ def test_main_rejects_unknown_bench(capsys):
 
 # ---------------------------------------------------------------- DECC
 
-def decc_tables(path, factor=102.4, gain=0.02, bad_tap=None, codes=1024):
-    taps = 2.5 * np.arange(codes) / 1024
-    if bad_tap is not None:
-        taps[bad_tap] += 0.4 * 2.5 / 1024
-    vref = 1.25
-    write_table(path / "decc_taps.txt", {"v-sweep": np.arange(codes, dtype=float), "v(xafe.tap)": taps,
-                                         "v(xafe.vref)": np.full(codes, vref)})
+def decc_tables(path, factor=102.4, gain=0.02, bad_node=None, nodes=1025):
+    volts = 2.5 * np.arange(1025) / 1024
+    if bad_node is not None:
+        volts[bad_node] += 0.4 * 2.5 / 1024
+    lines = [f"tap{k} = {volts[k]:.9e}" for k in range(1, nodes)]
+    (path / "decc_taps.txt").write_text("\n".join(lines) + "\n")
+    vref = volts[512]
     time = np.linspace(30e-6, 75.8e-6, 4581)
     output = np.zeros(time.size)
     signal = np.zeros(time.size)
@@ -135,7 +135,7 @@ def decc_tables(path, factor=102.4, gain=0.02, bad_tap=None, codes=1024):
     for period, code, null in schedule:
         mask = time >= post.period_time(period, 4)
         signal[mask] = null
-        output[mask] = gain * (factor * (vref - 2.5 * code / 1024) + null)
+        output[mask] = gain * (factor * (vref - volts[code]) + null)
     write_table(path / "decc_tran.txt", {"time": time, "v(xafe.csa_outp)": 1.65 + output / 2,
                                          "v(xafe.csa_outn)": 1.65 - output / 2, "v(dcs)": signal})
 
@@ -147,6 +147,7 @@ def test_decc_figures_from_tables(tmp_path):
     assert figures["range_ff"] == pytest.approx(127.75, rel=1e-4)
     assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-3)
     assert figures["gain_mv_per_ff"] == pytest.approx(20, rel=1e-6)
+    assert figures["codes_misrouted"] == 0
 
 
 def test_decc_half_charge_halves_the_step(tmp_path):
@@ -155,11 +156,19 @@ def test_decc_half_charge_halves_the_step(tmp_path):
 
 
 def test_decc_bad_tap_shows_in_dnl(tmp_path):
-    decc_tables(tmp_path, bad_tap=700)
+    decc_tables(tmp_path, bad_node=700)
     assert post.decc(tmp_path)["dnl_lsb"] == pytest.approx(0.4, rel=1e-2)
 
 
-def test_decc_short_sweep_fails(tmp_path):
-    decc_tables(tmp_path, codes=512)
+def test_decc_missing_node_fails(tmp_path):
+    decc_tables(tmp_path, nodes=1000)
+    with pytest.raises(MeasureError):
+        post.decc(tmp_path)
+
+
+def test_decc_garbled_tap_file_fails(tmp_path):
+    decc_tables(tmp_path)
+    with open(tmp_path / "decc_taps.txt", "a") as handle:
+        handle.write("tap12 = nonsense\n")
     with pytest.raises(MeasureError):
         post.decc(tmp_path)
