@@ -12,7 +12,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from leycal import measure
@@ -149,8 +148,7 @@ def main():
     base = Path(os.environ["SIGNOFF_DIR"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     try:
-        with ThreadPoolExecutor(max_workers=len(MISMATCHES_FF)) as pool:
-            results = list(pool.map(lambda mismatch: trim_one(mismatch, base, dvdd), MISMATCHES_FF))
+        results = [trim_one(mismatch, base, dvdd) for mismatch in MISMATCHES_FF]
     except MeasureError as error:
         print(f"error: trim: {error}", file=sys.stderr)
         return 1
