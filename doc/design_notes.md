@@ -50,15 +50,34 @@ the fix that was made. Figures are schematic, typical corner, unless stated.
 
 ## 3. Run time of the whole channel
 
-1. **The DECC string and tree dominate the run time.** With the 1024 rppd
-   units and 2044 tree switches in the deck, one Newton iteration takes about
-   65 ms, against 5 ms for the rest of the channel, and the transient advances
-   at roughly 50 s of CPU per simulated microsecond during the supply ramp.
-   Without the DECC the same ramp takes 4 s/us.
-2. **The 4 MHz clock as an analog waveform tripled the time points.** Every
-   clock edge is a breakpoint after which ngspice restarts from a small step;
-   with the analog clock source the first 12 us took 3,653 points, without it
-   1,222.
-3. **ngspice with relative tolerance 1e-4** takes 1.8 times the points of
-   1e-3, but at 1e-3 the supply ramp of the assembled channel stops with
-   "timestep too small", so 1e-4 is kept.
+1. **The DECC string and tree dominate the cost of every Newton iteration.**
+   With the 1024 rppd units and 2044 tree switches in the deck, one iteration
+   of the whole channel takes about 65 ms (load 36 ms, factorisation 24 ms),
+   against 5 ms with the string replaced by a four-resistor stand-in. The
+   first 12 us (supply ramp) took 700 s of CPU with the DECC and 48 s without.
+2. **Switching edges, not the clock, set the number of time points.** The whole
+   channel with the stand-in string ran the real logic's search end to end
+   (172 us, 66,000 time points, 195,000 iterations, 15 min of CPU). Each phase
+   edge costs 170 to 290 points at a median step of 25 ps, and a quarter of all
+   steps are rejected. A sine clock in place of the 2 ns pulse clock, a 20 pF
+   decoupling capacitor on AVDD and trtol = 30 changed nothing; chgtol = 1e-13
+   with abstol = 1e-11 halved the points; abstol = 1e-10 or reltol = 1e-3 stop
+   the supply ramp with "timestep too small".
+3. **The whole-channel run therefore does not fit its budget.** At 65 ms an
+   iteration the search needs an estimated 3.5 h of CPU at tt against the
+   10 min budget, so the chain and trim benches time out and their rows are
+   pending. Fixing this needs either fewer edge points (the level shifters and
+   the comparator switch in picoseconds) or a DECC whose transistor count the
+   simulator can carry; both change the plan and are left open.
+4. **The logic clock generated inside the cosimulation** (no analog clock) cut
+   the points by two thirds, but ngspice then stopped with "timestep too
+   small, cause unrecorded" at the first phase edge, at the time of the
+   cosimulator's output event. With the default output delay it reported
+   "time reversal" in the Icarus shim instead. The analog clock through an
+   adc_bridge, as the bench conventions give it, runs cleanly and is kept.
+5. **A DC sweep of all 1024 codes through the tree** took 6 to 15 s a code
+   (Newton falls back to gmin stepping on the floating tree nodes), about
+   3 h in all. The decc bench instead reads every string node at the end of
+   its transient and maps each code to its node by a switch-level trace of the
+   tree netlist (`leycal/decoder.py`), which a swapped pair of decoder bits
+   fails.
