@@ -90,10 +90,13 @@ the second.
      - A DNL taken from one .op selects one code through the tree, so a
        swapped pair of decoder bits passes every row.
      - High
-     - The decc bench sweeps all 1024 codes through decc_dac at DC and reads
-       TAP; the trim bench runs -20 fF as well as +20 fF.
-     - ``decc.dnl_lsb`` from the sweep; ``trim.residual_neg_*``;
-       ``tests/test_measure.py`` shows a D3/D4 swap reads 16 LSB.
+     - Every code is mapped to the string node that the tree connects to TAP
+       by a switch-level trace of the decc_dac netlist, and DNL is taken from
+       those nodes; the trim bench runs -20 fF as well as +20 fF. A SPICE DC
+       sweep through the tree took 6 to 15 s a code and was not used.
+     - ``decc.dnl_lsb`` and ``decc.codes_misrouted``; ``trim.residual_neg_*``
+       (pending with the trim bench); ``tests/test_decoder.py`` shows a D3/D4
+       swap misroutes codes 8 and 16.
    * - C3
      - The final code is bounded by the tests of k and k+1, and one of them
        was decided by a single compare at a higher bit.
