@@ -81,3 +81,12 @@ the fix that was made. Figures are schematic, typical corner, unless stated.
    its transient and maps each code to its node by a switch-level trace of the
    tree netlist (`leycal/decoder.py`), which a swapped pair of decoder bits
    fails.
+6. **With the transistor-level DECC in the deck, the CSA, DECC and PGA
+   transient stops with "timestep too small" at node avdd** on the PH2 edge
+   of period 1 (32.25 us, linearity bench, tt), and with mismatch already
+   during the supply ramp. The same deck with the string replaced by a
+   stand-in runs to the end once `rshunt = 1e12` is set. Neither a looser
+   rshunt (1e10) nor chgtol = 1e-13 with abstol = 1e-11 moved the failure.
+   The cause is not found yet; the decc, linearity and settle rows stay
+   pending.
+
