@@ -53,7 +53,46 @@ in Icarus through d_cosim (`tb/leycal_ctrl_cosim.sv`).
 ## 2. Results
 
 Every figure below comes from the schematic (no layout exists yet) and names
-the run that made it. RESULTS_TABLE
+the run that made it. The rows met so far are those of the blocks
+that can be simulated in their budget. Each figure was printed by
+`signoff sim signoff/leycal.toml BENCH --corner CORNER` and again by the CI
+sign-off run of this commit (`make check`); the loop, bias and noise figures
+are from the four corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and
+ff_hot (3.6 V, 85 C).
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| bias_startup | bias.start_us | <= 20 us | 0 | 0 | 0 | 0 |
+| csa_phase_margin | csa_loop.pm_deg | >= 60 deg | 86.2 | 86.3 | 85.0 | 86.1 |
+| csa_cm_phase_margin | csa_loop.cm_pm_deg | >= 45 deg | 79.5 | 80.0 | 80.1 | 78.9 |
+| pga_phase_margin | pga_loop.pm_deg | >= 60 deg | 77.2 | 78.6 | 77.0 | 75.6 |
+| pga_cm_phase_margin | pga_loop.cm_pm_deg | >= 45 deg | 74.1 | 73.4 | 73.7 | 74.9 |
+| noise (estimate) | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.288 | 0.256 | 0.319 | 0.311 |
+| logic_bench | logic.failures | 0 | 0 | | | |
+| logic_reset | logic.unknown_outputs | 0 | 0 | | | |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 229.4 (worst of slow and fast) | | | |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.19 (worst of slow and fast) | | | |
+| flow_route | flow.route_violations | 0 | 0 | | | |
+| flow_drc | flow.drc_errors | 0 | 0 | | | |
+
+The noise figure is an estimate from .noise folded with CDS plus every kT/C
+term and the reset leak, because ngspice has no periodic noise analysis and
+its devices are silent in transient. The rows of the DECC (step, range, DNL),
+nonlinearity, settling, trim residual, the whole-channel function and the
+analog current are not measured yet: every bench that holds the
+transistor-level DECC string and tree either stops with "timestep too small"
+or does not finish in its budget (section 5). They stand in `signoff/pending`
+with their reasons, as do the model and the drawn core.
+
+The project's own benches give the figures below at tt (schematic).
+
+| bench | figure | value |
+|---|---|---|
+| comparator | cmp_delay_ns, cmp_errors at +-1 and +-20 mV | 1.36 ns, 0 |
+| comparator | offset sigma from six mismatch seeds (staircase sweep) | about 3.9 mV |
+| ls_up | ls_up_delay_ns (200 fF load), tt and ss_cold | 2.3, 2.8 ns |
+| logic | noisy_over_one_step_pct (2,000 seeded searches, 0.3 step rms noise, 0.125 step offset) | 0.30 % |
+| noise | gain_mv_per_ff at gain code 31 (known dC) | 159.0 mV/fF |
 
 ## 3. Set-up and use
 
@@ -68,7 +107,10 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole channel at tt, printing its figures
     make check    # the tests and the whole sign-off, as CI runs them
 
-`make bench BENCH=settle CORNER=ss_hot` runs one bench at one corner, and
+Note that `make sim` stops today at the chain bench's 10 min limit without a
+figure, because the whole-channel run with the transistor-level DECC needs
+hours (section 5). `make bench BENCH=settle CORNER=ss_hot` runs one bench at
+one corner, and
 `make logic-bench` runs the trim logic's self-checking bench. The Python
 packages come from `requirements.txt` (numpy, scipy, pytest).
 
@@ -97,4 +139,37 @@ rises 17 periods after reset.
 
 ## 5. Verification
 
-VERIFICATION
+The run times below were measured on this machine (8 cores, one ngspice thread
+a run). The whole-channel figure is the one that decides what CI can show.
+
+| run | what was measured | result |
+|---|---|---|
+| whole channel, transistor-level DECC | supply ramp, first 12 us | 700 s of CPU (58 s per us), 65 ms a Newton iteration |
+| whole channel, DECC string replaced by a four-resistor stand-in | full 172 us chain deck with the real logic | 15 min of CPU (5.2 s per us), 66,000 points, 195,000 iterations |
+| whole channel, transistor-level DECC | full 172 us, estimated from the two lines above | about 3.5 h of CPU (budget 10 min) |
+| linearity, transistor-level DECC | tt | stops with "timestep too small" at 32.25 us after about 15 min |
+| decc, transistor-level DECC | tt | stops with "timestep too small" at 44.5 us |
+| settle, transistor-level DECC | tt | not finished after 30 min (budget 3 min) |
+| bias | tt | about 5 s |
+| csa_loop | tt | 12 to 14 s |
+| pga_loop | tt | 18 s |
+| noise | tt | about 10 s |
+| comparator | tt | 49 s |
+| ls_up | tt | 3.5 s |
+| logic (make logic-bench) | 30 searches noise-free, 2,000 noisy | 9.6 s |
+| flow (bash flow/run_flow.sh) | synthesis to routed GDS, timing at slow and fast, DRC | about 4.6 min on 4 cores |
+| CI (.ci/run on a clean clone) | wall time | CI_WALL |
+
+The time goes into the DECC: its 3,072 devices make each Newton iteration 13
+times dearer, and each phase edge of the channel costs 170 to 290 time points
+at a median step of 25 ps. The benches that carry the DECC are held to the
+planned budgets (10 min for the whole channel, 3 min for a block bench), so
+they fail in CI and stand in `signoff/pending`. The failures and what was tried
+are recorded in `doc/design_notes.md`, and the plan's review findings with
+their coverage in `doc/design_review.rst`.
+
+The measurement code (`leycal/`) is tested by `pytest` on synthetic signals
+with known answers, and two planted faults are `[[fault]]` entries of the
+sign-off: a start-up device whose gate is tied to its source (the bias start-up
+row fails), and an inverted final retest in the trim logic (the logic bench
+fails). Test inputs that the project writes are in `tests/cases/`.
