@@ -13,31 +13,31 @@ XCN   INN  FARN cap_cmim w=9.24u l=9.24u                        ; 128 fF, matche
 
 * INP half: TAP on PH1D, then VREF (or VREF1 while searching) on PH2
 XSP1N FARP PH1D  TAP   VSS  sg13_hv_nmos w=1u l=0.45u ng=1       ; TG, any tap from 0 to VEXC
-XSP1P FARP PH1DB TAP   AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XSP1P FARP PH1DB TAP   AVDD sg13_hv_pmos w=2u l=0.45u ng=1       ; twice XSP1N, PMOS mobility
 XSP2N FARP REFON VREF  VSS  sg13_hv_nmos w=1u l=0.45u ng=1       ; TG at mid-scale
-XSP2P FARP REFONB VREF AVDD sg13_hv_pmos w=2u l=0.45u ng=1
-XSP3N FARP SRCON VREF1 VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XSP3P FARP SRCONB VREF1 AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XSP2P FARP REFONB VREF AVDD sg13_hv_pmos w=2u l=0.45u ng=1       ; as XSP1P
+XSP3N FARP SRCON VREF1 VSS  sg13_hv_nmos w=1u l=0.45u ng=1       ; as XSP1N
+XSP3P FARP SRCONB VREF1 AVDD sg13_hv_pmos w=2u l=0.45u ng=1      ; as XSP1P
 
 * INN half: VREF on PH1D, then TAP on PH2
-XSN1N FARN PH1D  VREF  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XSN1P FARN PH1DB VREF  AVDD sg13_hv_pmos w=2u l=0.45u ng=1
-XSN2N FARN PH2   TAP   VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XSN2P FARN PH2B  TAP   AVDD sg13_hv_pmos w=2u l=0.45u ng=1
+XSN1N FARN PH1D  VREF  VSS  sg13_hv_nmos w=1u l=0.45u ng=1       ; as XSP1N, matched side
+XSN1P FARN PH1DB VREF  AVDD sg13_hv_pmos w=2u l=0.45u ng=1       ; as XSP1P
+XSN2N FARN PH2   TAP   VSS  sg13_hv_nmos w=1u l=0.45u ng=1       ; as XSP1N
+XSN2P FARN PH2B  TAP   AVDD sg13_hv_pmos w=2u l=0.45u ng=1       ; as XSP1P
 
 * PH2 steering: REFON = PH2 and not SRCH, SRCON = PH2 and SRCH
-XGA1  REFONB PH2   GA    VSS  sg13_hv_nmos w=1u l=0.45u ng=1     ; NAND
-XGA2  GA     SRCHB VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XGA3  REFONB PH2   AVDD  AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-XGA4  REFONB SRCHB AVDD  AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+XGA1  REFONB PH2   GA    VSS  sg13_hv_nmos w=1u l=0.45u ng=1     ; NAND, drives two switch gates
+XGA2  GA     SRCHB VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1     ; series pair of the NAND
+XGA3  REFONB PH2   AVDD  AVDD sg13_hv_pmos w=1u l=0.45u ng=1     ; NAND pull-up, one gate load
+XGA4  REFONB SRCHB AVDD  AVDD sg13_hv_pmos w=1u l=0.45u ng=1     ; NAND pull-up
 XGA5  REFON  REFONB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1     ; inverter
-XGA6  REFON  REFONB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
-XGB1  SRCONB PH2   GB    VSS  sg13_hv_nmos w=1u l=0.45u ng=1     ; NAND
-XGB2  GB     SRCH  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XGB3  SRCONB PH2   AVDD  AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-XGB4  SRCONB SRCH  AVDD  AVDD sg13_hv_pmos w=1u l=0.45u ng=1
+XGA6  REFON  REFONB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   ; inverter pull-down
+XGB1  SRCONB PH2   GB    VSS  sg13_hv_nmos w=1u l=0.45u ng=1     ; NAND, drives two switch gates
+XGB2  GB     SRCH  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1     ; series pair of the NAND
+XGB3  SRCONB PH2   AVDD  AVDD sg13_hv_pmos w=1u l=0.45u ng=1     ; NAND pull-up, one gate load
+XGB4  SRCONB SRCH  AVDD  AVDD sg13_hv_pmos w=1u l=0.45u ng=1     ; NAND pull-up
 XGB5  SRCON  SRCONB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1     ; inverter
-XGB6  SRCON  SRCONB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
+XGB6  SRCON  SRCONB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   ; inverter pull-down
 
 * bottom plates and wiring (estimates)
 XCW1  FARP VSS  cparasitic c=8f
