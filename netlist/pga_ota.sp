@@ -22,33 +22,33 @@ XM2   FR   INN  TAIL VSS  sg13_hv_nmos w=10u  l=1u  ng=1  $ about 100 uS at 7.3 
 
 * folded cascode
 XM3   FL   VBP  AVDD AVDD sg13_hv_pmos w=12u  l=2u  ng=1  $ 3x master, half to each side
-XM4   FR   VBP  AVDD AVDD sg13_hv_pmos w=12u  l=2u  ng=1
+XM4   FR   VBP  AVDD AVDD sg13_hv_pmos w=12u  l=2u  ng=1  $ twin of XM3
 XM5   OUTN VBPC FL   AVDD sg13_hv_pmos w=10u  l=1u  ng=1  $ folding pole well above the loop's unity gain
-XM6   OUTP VBPC FR   AVDD sg13_hv_pmos w=10u  l=1u  ng=1
-XM7   OUTN VBNC SL   VSS  sg13_hv_nmos w=4u   l=1u  ng=1
-XM8   OUTP VBNC SR   VSS  sg13_hv_nmos w=4u   l=1u  ng=1
+XM6   OUTP VBPC FR   AVDD sg13_hv_pmos w=10u  l=1u  ng=1  $ twin of XM5
+XM7   OUTN VBNC SL   VSS  sg13_hv_nmos w=4u   l=1u  ng=1  $ 7.3 uA at the XMNC1 density
+XM8   OUTP VBNC SR   VSS  sg13_hv_nmos w=4u   l=1u  ng=1  $ twin of XM7
 XM9   SL   CMC  VSS  VSS  sg13_hv_nmos w=3u   l=2u  ng=1  $ 1.5 x master, so CMC settles near IBN
-XM10  SR   CMC  VSS  VSS  sg13_hv_nmos w=3u   l=2u  ng=1
+XM10  SR   CMC  VSS  VSS  sg13_hv_nmos w=3u   l=2u  ng=1  $ twin of XM9
 
 * common-mode sense
-XCSP  CMC  OUTP cap_cmim w=4.25u l=4.25u
-XCSN  CMC  OUTN cap_cmim w=4.25u l=4.25u
+XCSP  CMC  OUTP cap_cmim w=4.25u l=4.25u                  $ 28 fF sense, light output load
+XCSN  CMC  OUTN cap_cmim w=4.25u l=4.25u                  $ twin of XCSP
 
 * refresh capacitors, charged to VOCM - IBN in PH1 and shared in PH2
-XCRP  RBP  RTP  cap_cmim w=4.25u l=4.25u
-XCRN  RBN  RTN  cap_cmim w=4.25u l=4.25u
-XS1N  RTP  PH1  VOCM VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XS1P  RTP  PH1B VOCM AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-XS2N  RTN  PH1  VOCM VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XS2P  RTN  PH1B VOCM AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-XS3   RBP  PH1  IBN  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XS4   RBN  PH1  IBN  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XS5N  RTP  PH2  OUTP VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XS5P  RTP  PH2B OUTP AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-XS6N  RTN  PH2  OUTN VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XS6P  RTN  PH2B OUTN AVDD sg13_hv_pmos w=1u l=0.45u ng=1
-XS7   RBP  PH2  CMC  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-XS8   RBN  PH2  CMC  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
+XCRP  RBP  RTP  cap_cmim w=4.25u l=4.25u                  $ 28 fF, equal to XCSP, halves CM error
+XCRN  RBN  RTN  cap_cmim w=4.25u l=4.25u                  $ twin of XCRP
+XS1N  RTP  PH1  VOCM VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ small, low charge injection
+XS1P  RTP  PH1B VOCM AVDD sg13_hv_pmos w=1u l=0.45u ng=1  $ as XS1N, balanced injection
+XS2N  RTN  PH1  VOCM VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ as XS1N
+XS2P  RTN  PH1B VOCM AVDD sg13_hv_pmos w=1u l=0.45u ng=1  $ as XS1P
+XS3   RBP  PH1  IBN  VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ as XS1N
+XS4   RBN  PH1  IBN  VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ as XS1N
+XS5N  RTP  PH2  OUTP VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ as XS1N
+XS5P  RTP  PH2B OUTP AVDD sg13_hv_pmos w=1u l=0.45u ng=1  $ as XS1P
+XS6N  RTN  PH2  OUTN VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ as XS1N
+XS6P  RTN  PH2B OUTN AVDD sg13_hv_pmos w=1u l=0.45u ng=1  $ as XS1P
+XS7   RBP  PH2  CMC  VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ as XS1N
+XS8   RBN  PH2  CMC  VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ as XS1N
 
 * wire loads and MIM bottom plates (estimates)
 XCW1  OUTP VSS  cparasitic c=8f
