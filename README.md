@@ -52,26 +52,24 @@ in Icarus through d_cosim (`tb/leycal_ctrl_cosim.sv`).
 
 ## 2. Results
 
-Every figure below comes from the schematic (no layout exists yet) and names
-the run that made it. The rows met so far are those of the blocks
-that can be simulated in their budget. Each figure was printed by
-`signoff sim signoff/leycal.toml BENCH --corner CORNER` and again by the CI
-sign-off run of this commit (`make check`); the loop, bias and noise figures
-are from the four corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and
-ff_hot (3.6 V, 85 C).
+Every figure below comes from the schematic (no layout exists yet). The
+table is taken from the CI sign-off run of this design (`make check` on a clean
+clone, `signoff run signoff/leycal.toml`, spec/values.csv of that run), at the
+corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V,
+85 C). The logic and flow rows have no corner.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | bias_startup | bias.start_us | <= 20 us | 0 | 0 | 0 | 0 |
-| csa_phase_margin | csa_loop.pm_deg | >= 60 deg | 86.2 | 86.3 | 85.0 | 86.1 |
+| csa_phase_margin | csa_loop.pm_deg | >= 60 deg | 86.8 | 86.9 | 85.8 | 86.8 |
 | csa_cm_phase_margin | csa_loop.cm_pm_deg | >= 45 deg | 79.5 | 80.0 | 80.1 | 78.9 |
 | pga_phase_margin | pga_loop.pm_deg | >= 60 deg | 77.2 | 78.6 | 77.0 | 75.6 |
 | pga_cm_phase_margin | pga_loop.cm_pm_deg | >= 45 deg | 74.1 | 73.4 | 73.7 | 74.9 |
-| noise (estimate) | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.288 | 0.256 | 0.319 | 0.311 |
+| noise (estimate) | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.287 | 0.256 | 0.319 | 0.311 |
 | logic_bench | logic.failures | 0 | 0 | | | |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 229.4 (worst of slow and fast) | | | |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.19 (worst of slow and fast) | | | |
+| flow_setup | flow.setup_slack_ns, worst of slow and fast | >= 0 ns | 229.36 | | | |
+| flow_hold | flow.hold_slack_ns, worst of slow and fast | >= 0 ns | 0.192 | | | |
 | flow_route | flow.route_violations | 0 | 0 | | | |
 | flow_drc | flow.drc_errors | 0 | 0 | | | |
 
@@ -84,7 +82,8 @@ transistor-level DECC string and tree either stops with "timestep too small"
 or does not finish in its budget (section 5). They stand in `signoff/pending`
 with their reasons, as do the model and the drawn core.
 
-The project's own benches give the figures below at tt (schematic).
+The project's own benches gave the figures below at tt (schematic), each from
+`signoff sim signoff/leycal.toml BENCH --corner tt` except where named.
 
 | bench | figure | value |
 |---|---|---|
@@ -158,7 +157,7 @@ a run). The whole-channel figure is the one that decides what CI can show.
 | ls_up | tt | 3.5 s |
 | logic (make logic-bench) | 30 searches noise-free, 2,000 noisy | 9.6 s |
 | flow (bash flow/run_flow.sh) | synthesis to routed GDS, timing at slow and fast, DRC | about 4.6 min on 4 cores |
-| CI (.ci/run on a clean clone) | wall time | CI_WALL |
+| CI (.ci/run on a clean clone, 8 cores) | wall time | 996 s, with the trim bench failing at once on a missing cell list; about 10 min more once it runs to its limit |
 
 The time goes into the DECC: its 3,072 devices make each Newton iteration 13
 times dearer, and each phase edge of the channel costs 170 to 290 time points
