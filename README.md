@@ -82,6 +82,13 @@ transistor-level DECC string and tree either stops with "timestep too small"
 or does not finish in its budget (section 5). They stand in `signoff/pending`
 with their reasons, as do the model and the drawn core.
 
+The output noise density behind the noise figure is plotted below, before
+and after the CDS weight 4 sin^2(pi f T) with T = 3.75 us, from the noise bench
+of the CI run at tt. The plot is written by `scripts/plot_noise.py`, which needs
+matplotlib (not installed by `make setup`).
+
+![Output noise density at gain code 31, tt, schematic](doc/noise_psd.png)
+
 The project's own benches gave the figures below at tt (schematic), each from
 `signoff sim signoff/leycal.toml BENCH --corner tt` except where named.
 
