@@ -142,7 +142,7 @@ def test_value_at_inside_the_sweep_only():
 
 def test_raw_divider_sources():
     # 10 k over 30 k: each resistor gives 4kT R (share)^2 at the output
-    names, data = noise.read_raw(CASES / "noise_divider.raw")
+    names, data = noise.read_raw(CASES / "noise_divider_ascii.txt")
     assert names[0] == "frequency" and data.shape == (3, 9)
     r1 = data[:, names.index("onoise_r1")]
     assert r1 == pytest.approx(math.sqrt(4 * KT_27C * 10e3 * 0.75 ** 2), rel=1e-4)
@@ -207,7 +207,7 @@ def test_contributions_reject_a_hidden_negative_source():
 def test_read_raw_rejects_bad_files(tmp_path, damage):
     path = tmp_path / "noise_devices.raw"
     if damage != "missing":
-        text = (CASES / "noise_divider.raw").read_text()
+        text = (CASES / "noise_divider_ascii.txt").read_text()
         if damage == "no_values":
             text = text.split("Values:")[0]
         elif damage == "short":
