@@ -45,7 +45,11 @@ the fix that was made. Figures are schematic, typical corner, unless stated.
    one deck, and comparator latches settled metastable at DC. The PGA loop
    bench runs three cells and steps its phases and gain codes by `alter`, and
    a 10 kOhm pull-down on Q is used in that bench only.
-6. **A 1 GF forcing capacitor ruined the AC solution** (its admittance swamps
+6. **The trim command bench failed at once in the first CI run** with
+   "unknown subckt: bias". Its `cell` key named only decc_dac, and signoff
+   writes only the listed cells into `$SIGNOFF_NETLIST`. The key now lists
+   every leaf.
+7. **A 1 GF forcing capacitor ruined the AC solution** (its admittance swamps
    the matrix precision at MHz). 1 nF is used.
 
 ## 3. Run time of the whole channel
