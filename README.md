@@ -164,7 +164,7 @@ a run). The whole-channel figure is the one that decides what CI can show.
 | ls_up | tt | 3.5 s |
 | logic (make logic-bench) | 30 searches noise-free, 2,000 noisy | 9.6 s |
 | flow (bash flow/run_flow.sh) | synthesis to routed GDS, timing at slow and fast, DRC | about 4.6 min on 4 cores |
-| CI (.ci/run on a clean clone, 8 cores) | wall time | 996 s, with the trim bench failing at once on a missing cell list; about 10 min more once it runs to its limit |
+| CI (.ci/run on a clean clone, 8 cores, empty HOME) | wall time, SIGNOFF OPEN | 1419 s |
 
 The time goes into the DECC: its 3,072 devices make each Newton iteration 13
 times dearer, and each phase edge of the channel costs 170 to 290 time points
