@@ -91,6 +91,10 @@ the fix that was made. Figures are schematic, typical corner, unless stated.
    during the supply ramp. The same deck with the string replaced by a
    stand-in runs to the end once `rshunt = 1e12` is set. Neither a looser
    rshunt (1e10) nor chgtol = 1e-13 with abstol = 1e-11 moved the failure.
-   The cause is not found yet; the decc, linearity and settle rows stay
-   pending.
+   With the tree's TAP disconnected from decc_sw (the DECC then loads only
+   VEXC and the code lines) the linearity deck still stops at the same edge,
+   so the trouble comes with the DECC's presence on VEXC and the code lines,
+   not with the tap path. PH2 is the edge where exc_drv swings PM and PMB from
+   VEXC, which also holds the wells of the PMOS tree half. The cause is not
+   found yet; the decc, linearity and settle rows stay pending.
 
