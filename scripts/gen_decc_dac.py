@@ -44,7 +44,7 @@ def tree_node(half, level, index):
 def string_lines():
     lines = ["* resistor string"]
     for k in range(CODES):
-        lines.append(f"XR{k} {string_node(k + 1)} {string_node(k)} VSS rppd {UNIT_RES}")
+        lines.append(f"XR{k} {string_node(k + 1)} {string_node(k)} VSS rppd {UNIT_RES}  ; 203 ohm unit, 12 uA string")
     return lines
 
 
@@ -52,10 +52,12 @@ def tree_lines(half):
     # NMOS half passes an even child on DB, PMOS half on D (it conducts low)
     if half == "n":
         model, size, bulk = "sg13_hv_nmos", NMOS_SW, "VSS"
+        reason = "taps at 1.25 V or less, Vgs 1.75 V or more"
         even_gate, odd_gate = "DB{}", "D{}"
         lines = ["* NMOS half, codes 0 to 511"]
     else:
         model, size, bulk = "sg13_hv_pmos", PMOS_SW, "VEXC"
+        reason = "W/L 5.6 for Vsg of 1.25 V near mid-scale"
         even_gate, odd_gate = "D{}", "DB{}"
         lines = ["* PMOS half, codes 512 to 1023, wells on VEXC"]
 
@@ -66,7 +68,7 @@ def tree_lines(half):
             for child, gate in ((2 * index, even_gate), (2 * index + 1, odd_gate)):
                 name = f"XM{half}{level}_{child}"
                 lines.append(f"{name} {parent} {gate.format(bit)} "
-                             f"{tree_node(half, level - 1, child)} {bulk} {model} {size}")
+                             f"{tree_node(half, level - 1, child)} {bulk} {model} {size}  ; {reason}")
     return lines
 
 
@@ -75,10 +77,10 @@ def root_lines():
     high = tree_node("p", BITS - 1, 0)
     return [
         "* root transmission gates",
-        f"XMRN0 TAP DB9 {low} VSS sg13_hv_nmos {ROOT_NMOS}",
-        f"XMRP0 TAP D9 {low} VEXC sg13_hv_pmos {ROOT_PMOS}",
-        f"XMRN1 TAP D9 {high} VSS sg13_hv_nmos {ROOT_NMOS}",
-        f"XMRP1 TAP DB9 {high} VEXC sg13_hv_pmos {ROOT_PMOS}",
+        f"XMRN0 TAP DB9 {low} VSS sg13_hv_nmos {ROOT_NMOS}  ; root TG, NMOS for the low half",
+        f"XMRP0 TAP D9 {low} VEXC sg13_hv_pmos {ROOT_PMOS}  ; root TG, PMOS side as the tree PMOS",
+        f"XMRN1 TAP D9 {high} VSS sg13_hv_nmos {ROOT_NMOS}  ; root TG, NMOS side",
+        f"XMRP1 TAP DB9 {high} VEXC sg13_hv_pmos {ROOT_PMOS}  ; root TG, PMOS for the high half",
     ]
 
 
