@@ -42,7 +42,7 @@ Xcsa       AVDD VSS INP INN CSA_OUTP CSA_OUTN VOCM IBN_CSA PMB PH1A PH1AB PH1 PH
 
 * offset trim
 Xdac       VEXC VSS TAP VREF VREF1 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
-+          DB9 DB8 DB7 DB6 DB5 DB4 DB3 DB2 DB1 DB0 AVDD decc_dac
++          D9B D8B D7B D6B D5B D4B D3B D2B D1B D0B AVDD decc_dac
 Xdecc_sw   INP INN TAP VREF VREF1 SRCH SRCHB PH1D PH1DB PH2 PH2B AVDD VSS decc_sw
 
 * gain stage
