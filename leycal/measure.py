@@ -91,11 +91,12 @@ def mean_current_ua(time, current, start, stop):
 
 # ---------------------------------------------------------------- DECC
 
-def decc_figures(taps, vref, charge_factor_ff_per_v):
-    """Step, range and DNL of the DECC from its tap voltages.
+def decc_figures(taps, vref, charge_factor_ff_per_v, fit_residual_ff=None):
+    """Step, range and DNL of the DECC from the tap voltage of every code.
 
     Ceq(k) = charge_factor * (VREF - TAP(k)), the factor measured on the CSA in
-    fF of equivalent input capacitance per volt of far-plate swing.
+    fF of equivalent input capacitance per volt of far-plate swing. The fit
+    residuals of the measured codes, in fF, are given back in steps.
     """
     taps = np.asarray(taps, float)
     _finite(taps, vref, charge_factor_ff_per_v)
@@ -109,68 +110,101 @@ def decc_figures(taps, vref, charge_factor_ff_per_v):
     dnl = steps / step - 1.0
     line = ceq[0] - step * np.arange(taps.size)
     inl = (ceq - line) / step
-    return {
+    figures = {
         "step_ff": float(step),
         "range_ff": float(min(abs(ceq[0]), abs(ceq[-1]))),
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "inl_lsb": float(np.max(np.abs(inl))),
     }
+    if fit_residual_ff is not None:
+        residual = np.asarray(fit_residual_ff, float)
+        _finite(residual)
+        if residual.size == 0:
+            raise MeasureError("no fit residuals")
+        figures["fit_residual_steps"] = float(np.max(np.abs(residual)) / step)
+    return figures
 
 
 def charge_factor(codes, outputs, taps, vref, gain_v_per_ff, nulled_ff=None):
-    """Equivalent capacitance per volt of (VREF - TAP), fitted from measured codes.
+    """Equivalent capacitance per volt of (VREF - TAP), fitted by a line to the measured codes.
 
-    outputs are the CSA's differential outputs at those codes, in volts; gain_v_per_ff
-    is the CSA's measured gain; nulled_ff is the MEMS capacitance applied at each code
-    (its output share is added back).
+    outputs are the CSA's differential output steps at those codes, in volts;
+    gain_v_per_ff is the CSA's measured gain; nulled_ff is the MEMS capacitance
+    applied at each code (its output share is taken off). Returns the factor in
+    fF/V and each code's measured capacitance less the fitted line, in fF.
     """
     codes = np.asarray(codes, int)
     outputs = np.asarray(outputs, float)
     taps = np.asarray(taps, float)
     _finite(outputs, taps, vref, gain_v_per_ff)
-    if codes.size < 2 or codes.size != outputs.size:
-        raise MeasureError("need at least two measured codes with an output each")
+    if codes.size < 3 or codes.size != outputs.size:
+        raise MeasureError("need three or more measured codes with an output each")
     if gain_v_per_ff == 0:
         raise MeasureError("zero CSA gain")
     ceq = outputs / gain_v_per_ff
     if nulled_ff is not None:
-        ceq = ceq - np.asarray(nulled_ff, float)
+        nulled_ff = np.asarray(nulled_ff, float)
+        _finite(nulled_ff)
+        if nulled_ff.size != codes.size:
+            raise MeasureError("need one nulling capacitance a code")
+        ceq = ceq - nulled_ff
     swing = vref - taps[codes]
-    slope, _ = np.polyfit(swing, ceq, 1)
-    return float(slope)
+    slope, offset = np.polyfit(swing, ceq, 1)
+    return float(slope), ceq - (slope * swing + offset)
 
 
 # ---------------------------------------------------------------- settling and linearity
 
-def settling_time(time, values, edge, tolerance=1e-3, final=None):
-    """Time from an edge to the last moment the waveform is outside its error band.
-
-    The band is tolerance times the step from the value at the edge to the final
-    value (the last sample unless given).
-    """
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of a waveform over [start, stop]."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     _finite(time, values)
-    if not time[0] <= edge < time[-1]:
-        raise MeasureError("edge outside the waveform")
-    start = sample(time, values, edge)
-    final = values[-1] if final is None else final
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, values)
+    return float(np.sum(np.diff(grid) * (level[1:] + level[:-1]) / 2) / (stop - start))
+
+
+def step_levels(time, values, edge, end, window):
+    """Value at the edge and final value (the mean over the window that ends at end)."""
+    if not edge < end - window:
+        raise MeasureError("the final-value window starts before the edge")
+    return sample(time, values, edge), window_mean(time, values, end - window, end)
+
+
+def settling_time(time, values, edge, end, window, tolerance=1e-3):
+    """Time from an edge to the last moment the error exceeds tolerance times the step, up to end.
+
+    The step runs from the value at the edge to the final value of step_levels. A
+    waveform that leaves the band inside the final-value window never settled
+    within [edge, end], and gives None.
+    """
+    if not 0 < tolerance < 1:
+        raise MeasureError(f"tolerance {tolerance:g} is not a fraction of the step")
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    start, final = step_levels(time, values, edge, end, window)
     step = final - start
     if step == 0:
         raise MeasureError("no step after the edge")
-    after = time > edge
-    outside = np.abs(values[after] - final) > tolerance * abs(step)
-    if not np.any(outside):
-        return 0.0
-    last = np.nonzero(outside)[0][-1]
-    times = time[after]
+    band = tolerance * abs(step)
+
+    # the edge itself is the first point, 100 % off
+    inside = (time > edge) & (time <= end)
+    times = np.concatenate(([edge], time[inside]))
+    levels = np.concatenate(([start], values[inside]))
+    error = np.abs(levels - final)
+    last = np.nonzero(error > band)[0][-1]
     if last + 1 >= times.size:
-        raise MeasureError("still outside the band at the end of the waveform")
+        return None
+
     # crossing into the band, between the last sample outside and the next one
-    v_out, v_in = values[after][last], values[after][last + 1]
-    t_out, t_in = times[last], times[last + 1]
-    bound = final + math.copysign(tolerance * abs(step), v_out - final)
-    share = (v_out - bound) / (v_out - v_in) if v_out != v_in else 1.0
-    return float(t_out + share * (t_in - t_out) - edge)
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    crossing = times[last] + share * (times[last + 1] - times[last])
+    if crossing >= end - window:
+        return None
+    return float(crossing - edge)
 
 
 def nonlinearity_pct_fs(inputs, outputs):

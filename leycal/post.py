@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leycal import decoder, measure
+from leycal import decoder, measure, runcost
 from leycal.measure import MeasureError
 
 # ---------------------------------------------------------------- channel timing
@@ -58,12 +58,35 @@ def chain(folder):
         "code": code_from_bits(table, read_v0, dvdd / 2),
         "v0_mv": v0 * 1e3,
         "gain_mv_per_ff": (v1 - v0) * 1e3,
+        **chain_cost(folder / "run.log"),
     }
 
 
-DECC_PERIODS = {0: 2, 511: 3, 512: 4, 1023: 5}
-DECC_GAIN_PERIOD = 6
-DECC_GAIN_FF = 4.0
+def chain_cost(log):
+    """Time points, iterations and CPU seconds of the ramp, the reset hold and the search."""
+    marks = runcost.read_marks(log)
+    ramp = runcost.window(marks, "start", "ramp")
+    hold = runcost.window(marks, "ramp", "mark0")
+    period = runcost.window(marks, "mark1", "mark2")
+    search = runcost.window(marks, "mark0", "mark3")
+    figures = {}
+    for name, counts in (("ramp", ramp), ("hold", hold)):
+        figures[f"{name}_points_per_us"] = counts["points_per_us"]
+        figures[f"{name}_iter_per_us"] = counts["iterations_per_us"]
+        figures[f"{name}_cpu_s_per_us"] = counts["cpu_s_per_us"]
+    period_us = PERIOD * 1e6
+    figures["period_points"] = period["points_per_us"] * period_us
+    figures["period_iter"] = period["iterations_per_us"] * period_us
+    figures["period_cpu_s"] = period["cpu_s_per_us"] * period_us
+    figures["search_cpu_s_per_period"] = search["cpu_s_per_us"] * period_us
+    return figures
+
+
+DECC_PERIODS = {0: 2, 511: 3, 512: 4, 513: 5, 1023: 6}     # measured code: period
+DECC_GAIN_PERIOD = 7                                        # code 512 with 4 fF
+DECC_REFERENCE_TICK = 14.9                                  # the PGA's CDS sample falls at tick 15
+DECC_READ_TICK = 29.9
+DECC_NULL_LIMIT = 0.1                                       # V, the CSA's window at a nulled code
 
 
 def read_taps(path):
@@ -91,10 +114,17 @@ def read_taps(path):
     return values
 
 
-def decc(folder, netlist="netlist/decc_dac.sp"):
-    """DECC step, range and DNL from the string node that the tree selects for every code."""
+def decc_tap_net(k):
+    """The channel net that the deck prints as tapK."""
+    return {0: "vss", 512: "vref", 513: "vref1", 1024: "vexc"}.get(k, f"xdac.s{k}")
+
+
+def decc(folder, afe="netlist/leycal_afe.sp", leaves="netlist"):
+    """DECC step, range and DNL from the string node that the channel's tree selects for every code."""
     nodes = read_taps(folder / "decc_taps.txt")
-    route = decoder.decode_all(netlist)
+    route, tree = decoder.decode_all(afe, leaves)
+    if tree.string != [decc_tap_net(k) for k in range(len(tree.string))]:
+        raise MeasureError("the string nodes that the deck prints are not the traced string in order")
     taps = nodes[route]
     vref = nodes[512]
 
@@ -102,33 +132,124 @@ def decc(folder, netlist="netlist/decc_dac.sp"):
     time = table["time"]
     output = differential(table, "v(xafe.csa_outp)", "v(xafe.csa_outn)")
     signal = measure.column(table, "v(dcs)")
-    read = {code: period_time(period, 29.9) for code, period in DECC_PERIODS.items()}
-    at_gain = period_time(DECC_GAIN_PERIOD, 29.9)
-    gain = (measure.sample(time, output, at_gain) - measure.sample(time, output, read[512])) / DECC_GAIN_FF
-    codes = list(read)
-    outputs = [measure.sample(time, output, read[code]) for code in codes]
-    nulled = [measure.sample(time, signal, read[code]) for code in codes]
-    factor = measure.charge_factor(codes, outputs, taps, vref, gain, nulled)
-    figures = measure.decc_figures(taps, vref, factor)
+
+    def read(period):
+        return measure.sample(time, output, period_time(period, DECC_READ_TICK))
+
+    def charge(period):
+        return read(period) - measure.sample(time, output, period_time(period, DECC_REFERENCE_TICK))
+
+    def applied(period):
+        return measure.sample(time, signal, period_time(period, DECC_READ_TICK))
+
+    codes = list(DECC_PERIODS)
+    held = {code: read(DECC_PERIODS[code]) for code in codes}
+    worst_code = max(codes, key=lambda code: abs(held[code]))
+    if abs(held[worst_code]) > DECC_NULL_LIMIT:
+        raise MeasureError(f"code {worst_code} leaves the CSA at {held[worst_code] * 1e3:.1f} mV, "
+                           f"outside the {DECC_NULL_LIMIT * 1e3:.0f} mV of a nulled code")
+    added = applied(DECC_GAIN_PERIOD) - applied(DECC_PERIODS[512])
+    if added == 0:
+        raise MeasureError("the gain period applies no capacitance")
+    gain = (charge(DECC_GAIN_PERIOD) - charge(DECC_PERIODS[512])) / added
+
+    outputs = [charge(DECC_PERIODS[code]) for code in codes]
+    nulled = [applied(DECC_PERIODS[code]) for code in codes]
+    factor, residual = measure.charge_factor(codes, outputs, taps, vref, gain, nulled)
+    figures = measure.decc_figures(taps, vref, factor, residual)
     figures["codes_misrouted"] = int(np.sum(np.array(route) != np.arange(len(route))))
     figures["gain_mv_per_ff"] = gain * 1e3
     figures["charge_ff_per_v"] = factor
-    figures["worst_null_mv"] = max(abs(value) for value in outputs) * 1e3
+    figures["worst_null_mv"] = abs(held[worst_code]) * 1e3
     return figures
 
 
-SETTLE_EDGE = period_time(3, 17)
+SETTLE_CASES = {"gain8": (2, 31), "gain1": (5, 0)}     # measured period, gain code
+SETTLE_HOLD = 8e-6
+SETTLE_TOLERANCE = 1e-3
+
+# The final value is the mean CSA output over the last 0.5 us before PH2 falls.
+SETTLE_FINAL_WINDOW = 0.5e-6
+
+# The PGA counts as linear when its output at the read is within 2 % of G(kg)
+# times the CSA step since its reference sample, and neither output comes within
+# 0.4 V of VSS or AVDD from the read to the end of the hold. The margin is not
+# checked before the read because the PGA runs open loop from PH1 falling to PH2
+# rising and reaches a rail there in every period.
+SETTLE_GAIN_TOLERANCE = 0.02
+SETTLE_RAIL_MARGIN = 0.4
+
+
+def settle_times(period):
+    """PGA reference sample, PH2 edge, read and end of the hold in a measured period."""
+    return (period_time(period, 15), period_time(period, 17), period_time(period, 29.9),
+            period_time(period, 32) + SETTLE_HOLD)
+
+
+def check_hold(table, edge, end):
+    """PH2 must rise at the edge and stay high to the end of the hold."""
+    time = table["time"]
+    ph2 = measure.column(table, "v(lg_ph2)")
+    high = measure.column(table, "v(dvdd)")[-1] / 2
+    span = (time > edge + 20e-9) & (time < end - 20e-9)
+    if measure.sample(time, ph2, edge - 0.1e-6) > high or not np.any(span) or np.any(ph2[span] < high):
+        raise MeasureError(f"PH2 is not held from {edge * 1e6:.3f} us to {end * 1e6:.3f} us")
+
+
+def check_pga_linear(table, name, code, reference, read, end):
+    """Fails if the PGA output departs from G(kg) times the CSA step or nears a rail."""
+    time = table["time"]
+    csa = differential(table, "v(xafe.csa_outp)", "v(xafe.csa_outn)")
+    pga = differential(table, "v(xafe.pga_outp)", "v(xafe.pga_outn)")
+    expected = (1 + 7 * code / 31) * (measure.sample(time, csa, read) - measure.sample(time, csa, reference))
+    error = measure.sample(time, pga, read) - expected
+    if expected == 0 or abs(error) > SETTLE_GAIN_TOLERANCE * abs(expected):
+        raise MeasureError(f"{name}: PGA output at the read is {error * 1e3:+.1f} mV off G(kg) times "
+                           f"the CSA step ({expected * 1e3:.1f} mV), so the PGA is not linear")
+
+    span = (time >= read) & (time <= end)
+    avdd = measure.column(table, "v(avdd)")[span]
+    headroom = min(np.min(np.minimum(side[span], avdd - side[span]))
+                   for side in (measure.column(table, "v(xafe.pga_outp)"), measure.column(table, "v(xafe.pga_outn)")))
+    if headroom < SETTLE_RAIL_MARGIN:
+        raise MeasureError(f"{name}: a PGA output comes within {headroom:.3f} V of a rail "
+                           f"(margin {SETTLE_RAIL_MARGIN} V), so the PGA is not linear")
+    return error / expected * 100, headroom
 
 
 def settle(folder):
-    """CSA settling from the PH2 edge, at gain 1 with 60 fF and at gain 8 with 7 fF."""
-    figures = {}
-    for name in ("gain1", "gain8"):
-        table = measure.read_table(folder / f"settle_{name}.txt")
-        output = differential(table, "v(xafe.csa_outp)", "v(xafe.csa_outn)")
-        figures[f"t_{name}_us"] = measure.settling_time(table["time"], output, SETTLE_EDGE, 1e-3) * 1e6
-        figures[f"vod_{name}_v"] = output[-1]
-    figures["t_us"] = worst(figures["t_gain1_us"], figures["t_gain8_us"])
+    """CSA settling to 0.1 % after the PH2 edge, gain 8 with 10 fF and gain 1 with 60 fF, worse case."""
+    table = measure.read_table(folder / "settle.txt")
+    time = table["time"]
+    csa = differential(table, "v(xafe.csa_outp)", "v(xafe.csa_outn)")
+    cases = {}
+    for name, (period, code) in SETTLE_CASES.items():
+        reference, edge, read, end = settle_times(period)
+        check_hold(table, edge, end)
+        gain_error, headroom = check_pga_linear(table, name, code, reference, read, end)
+        start, final = measure.step_levels(time, csa, edge, end, SETTLE_FINAL_WINDOW)
+        settled = measure.settling_time(time, csa, edge, end, SETTLE_FINAL_WINDOW, SETTLE_TOLERANCE)
+        if settled is None:
+            raise MeasureError(f"{name}: the CSA output is not settled to {SETTLE_TOLERANCE:.1%} "
+                               f"by the end of the {(end - edge) * 1e6:.2f} us hold")
+        cases[name] = {
+            "t_us": settled * 1e6,
+            "err_pct_at_read": abs(measure.sample(time, csa, read) - final) / abs(final - start) * 100,
+            "step_v": final - start,
+            "pga_err_pct": gain_error,
+            "pga_headroom_v": headroom,
+        }
+
+    figures = {
+        "t_us": worst(*(case["t_us"] for case in cases.values())),
+        "err_pct_at_read": worst(*(case["err_pct_at_read"] for case in cases.values())),
+    }
+    for name, case in cases.items():
+        figures[f"t_{name}_us"] = case["t_us"]
+        figures[f"err_{name}_pct_at_read"] = case["err_pct_at_read"]
+        figures[f"step_{name}_v"] = case["step_v"]
+        figures[f"pga_err_{name}_pct"] = case["pga_err_pct"]
+        figures[f"pga_headroom_{name}_v"] = case["pga_headroom_v"]
     return figures
 
 

@@ -69,16 +69,42 @@ def normal_phases(periods):
 
 # ---------------------------------------------------------------- decks
 
+SETTLE_PERIODS = 7
+SETTLE_MEASURED = (2, 5)
+SETTLE_HOLD_TICKS = 32
+SETTLE_CHANGE = 4
+SETTLE_GAIN_CODES = (31, 0)
+SETTLE_SIGNAL_FF = (10, 60)
+
+
 def settle():
-    """Three ordinary periods, then PH2 and EXC held for 12 us in period 3."""
-    lines = []
-    for name, (first, last) in PHASES.items():
-        spans = [(at(p, first), at(p, last)) for p in range(3)]
-        if name in ("ph2", "exc"):
-            spans.append((at(3, 17), at(3, 17) + 12e-6))
-        elif name != "stb":
-            spans.append((at(3, first), at(3, last)))
-        lines.append(phase_source(name, spans))
+    """Gain 8 with 10 fF measured in period 2, gain 1 with 60 fF in period 5.
+
+    PH2 and EXC of a measured period stay high through the next period. STB
+    stays low, so the comparator only loads the PGA.
+    """
+    names = [name for name in PHASES if name != "stb"]
+    spans = {name: [] for name in names}
+    for period in range(SETTLE_PERIODS):
+        if period - 1 in SETTLE_MEASURED:
+            continue
+        for name in names:
+            first, last = PHASES[name]
+            if name in ("ph2", "exc") and period in SETTLE_MEASURED:
+                last += SETTLE_HOLD_TICKS
+            spans[name].append((at(period, first), at(period, last)))
+    lines = [phase_source(name, spans[name]) for name in names]
+
+    # second case, gain code at tick 2 and signal at tick 4
+    gain_at = at(SETTLE_CHANGE, 2)
+    for bit in range(5):
+        before, after = ("{dvdd}" if (code >> bit) & 1 else "0" for code in SETTLE_GAIN_CODES)
+        lines.append(wrap(f"g{bit}", f"drv_g{bit}", [f"0 {before}", f"{us(gain_at)} {before}",
+                                                      f"{us(gain_at + EDGE)} {after}"]))
+    signal_at = at(SETTLE_CHANGE, 4)
+    first, second = SETTLE_SIGNAL_FF
+    lines.append(wrap("DCS", "DCS", [f"0 {first:g}", f"{us(signal_at - 0.1e-6)} {first:g}",
+                                     f"{us(signal_at)} {second:g}"]))
     return lines
 
 
@@ -87,18 +113,35 @@ def linearity():
     return [steps("DCS", "DCS", [-60, -60, -60, -30, 0, 30, 60], 4)]
 
 
-DECC_CODES = [0, 0, 0, 511, 512, 1023, 512]
+DECC_CODES = [0, 0, 0, 511, 512, 513, 1023, 512]
 DECC_NULL_FF = [-0.25 * (512 - code) for code in DECC_CODES[:-1]] + [4.0]
+DECC_START = at(0, 0)
+DECC_END = at(len(DECC_CODES) - 1, 30)
 
 
 def decc():
-    """Codes 0, 511, 512, 1023 from period 2, each nulled by the MEMS; then 512 with 4 fF for the gain."""
-    lines = normal_phases(len(DECC_CODES))
-    for bit in range(10):
-        values = [(code >> bit) & 1 for code in DECC_CODES]
-        lines.append(steps(f"d{bit}", f"drv_d{bit}", values, 2, "dvdd"))
+    """Codes 0, 511, 512, 513 and 1023 from period 2, each nulled by the MEMS, then 512 with 4 fF for the gain."""
+    periods = range(len(DECC_CODES))
+    lines = [phase_source(name, [(at(p, first), at(p, last)) for p in periods])
+             for name, (first, last) in PHASES.items() if name != "stb"]
+    lines += [code_source(bit, DECC_CODES) for bit in range(10)]
     lines.append(steps("DCS", "DCS", DECC_NULL_FF, 4))
     return lines
+
+
+def code_source(bit, codes):
+    """One code line, set at tick 2 of each period with a 2 ns edge.
+
+    A 100 ns ramp on nine code lines at once stopped ngspice with "timestep too
+    small" where the level shifters flip, so the lines switch as fast as the phases.
+    """
+    values = [(code >> bit) & 1 for code in codes]
+    points = [f"0 {{{values[0]}*dvdd}}"]
+    for period in range(1, len(values)):
+        if values[period] != values[period - 1]:
+            start = at(period, 2)
+            points += [f"{us(start)} {{{values[period - 1]}*dvdd}}", f"{us(start + EDGE)} {{{values[period]}*dvdd}}"]
+    return wrap(f"d{bit}", f"drv_d{bit}", points)
 
 
 def string_node(k):
@@ -107,7 +150,7 @@ def string_node(k):
 
 def decc_taps():
     """Every string node at the end of the transient, written as tapN = volts."""
-    lines = ["let last = length(time) - 1"]
+    lines = ["set numdgt=10", "let last = length(time) - 1"]
     for k in range(1, 1025):
         lines.append(f"let tap{k} = v({string_node(k)})[last]")
     for start in range(1, 1025, 32):
@@ -121,8 +164,12 @@ def decc_saves():
             for start in range(1, 1025, 16)]
 
 
+def decc_run():
+    return decc_saves() + [f"tran 10n {us(DECC_END)} {us(DECC_START)} 100n"] + decc_taps()
+
+
 DECKS = {"settle.sp": settle, "linearity.sp": linearity, "decc.sp": decc}
-TAP_BLOCKS = {"decc.sp": lambda: decc_saves() + ["tran 10n 75.8u 30u 100n"] + decc_taps()}
+TAP_BLOCKS = {"decc.sp": decc_run}
 
 
 def main(paths):

@@ -107,39 +107,65 @@ def test_decc_figures_rejects_rising_ceq():
         measure.decc_figures(ideal_taps()[::-1], 1.25, 102.4)
 
 
-def test_charge_factor_fit():
+@pytest.mark.parametrize("residual", [[0.1, -0.05, 0.0], [0.0, 0.05, -0.1]])
+def test_decc_figures_fit_residual_in_steps(residual):
     taps = ideal_taps()
-    vref = 1.25
-    codes = np.array([0, 511, 512, 1023])
+    figures = measure.decc_figures(taps, 1.25, 2 * 128 / 2.5, residual)
+    assert figures["fit_residual_steps"] == pytest.approx(0.4)
+    figures = measure.decc_figures(taps, 1.25, 128 / 2.5, residual)
+    assert figures["fit_residual_steps"] == pytest.approx(0.8)
+    assert "fit_residual_steps" not in measure.decc_figures(taps, 1.25, 102.4)
+    with pytest.raises(MeasureError):
+        measure.decc_figures(taps, 1.25, 102.4, [])
+    with pytest.raises(MeasureError):
+        measure.decc_figures(taps, 1.25, 102.4, [0.1, float("nan")])
+
+
+DECC_CODES = np.array([0, 511, 512, 513, 1023])
+
+
+def nulled_outputs(gain, scale=1.0, error_ff=0.0, at=None):
+    taps = ideal_taps()
+    ceq = 102.4 * (1.25 - taps[DECC_CODES])
+    nulled = -0.25 * (512 - DECC_CODES)
+    outputs = gain * (scale * ceq + nulled + error_ff * (DECC_CODES == at))
+    return outputs, taps, nulled
+
+
+def test_charge_factor_takes_the_slope():
     gain = 0.020                       # V per fF
-    ceq = 102.4 * (vref - taps[codes])
-    nulled = -ceq
-    outputs = gain * (ceq + nulled) + gain * 0.1 * np.array([1, -1, 1, -1])
-    factor = measure.charge_factor(codes, outputs, taps, vref, gain, nulled)
-    assert factor == pytest.approx(102.4, rel=2e-3)
+    outputs, taps, nulled = nulled_outputs(gain, scale=1.01)
+    factor, residual = measure.charge_factor(DECC_CODES, outputs, taps, 1.25, gain, nulled)
+    assert factor == pytest.approx(102.4 * 1.01, rel=1e-9)
+    assert np.max(np.abs(residual)) == pytest.approx(0, abs=1e-9)
+    # a gain read at half its value doubles the output's share, not the nulled part
+    factor, _ = measure.charge_factor(DECC_CODES, outputs, taps, 1.25, gain / 2, nulled)
+    assert factor == pytest.approx(102.4 * (2 * 1.01 - 1), rel=1e-9)
+
+
+def test_charge_factor_residual_of_one_code():
+    # five codes with code 512 at zero swing: the line takes a fifth of its error
+    outputs, taps, nulled = nulled_outputs(0.020, error_ff=0.05, at=512)
+    factor, residual = measure.charge_factor(DECC_CODES, outputs, taps, 1.25, 0.020, nulled)
+    assert factor == pytest.approx(102.4, rel=1e-6)
+    assert residual[2] == pytest.approx(0.04, rel=1e-4)
+    assert np.argmax(np.abs(residual)) == 2
+
+
+def test_charge_factor_rejects_bad_input():
+    outputs, taps, nulled = nulled_outputs(0.020)
     with pytest.raises(MeasureError):
-        measure.charge_factor(codes[:1], outputs[:1], taps, vref, gain)
-
-
-# ---------------------------------------------------------------- settling and linearity
-
-@pytest.mark.parametrize("direction", [1.0, -1.0])
-def test_settling_time_of_one_pole(direction):
-    tau, edge = 0.5e-6, 1e-6
-    time = np.linspace(0, 12e-6, 24001)
-    values = np.where(time < edge, 0.0, direction * 0.6 * (1 - np.exp(-(time - edge) / tau)))
-    expected = tau * math.log(1000)
-    result = measure.settling_time(time, values, edge, 1e-3, final=direction * 0.6)
-    assert result == pytest.approx(expected, rel=1e-2)
-
-
-def test_settling_time_never_settles():
-    time = np.linspace(0, 1e-6, 101)
-    values = np.where(time > 0.5e-6, 1.0, 0.0)
-    values[-1] = 2.0
+        measure.charge_factor(DECC_CODES[:2], outputs[:2], taps, 1.25, 0.020)
     with pytest.raises(MeasureError):
-        measure.settling_time(time, values, 0.2e-6, 1e-3, final=1.0)
+        measure.charge_factor(DECC_CODES, outputs, taps, 1.25, 0.0, nulled)
+    with pytest.raises(MeasureError):
+        measure.charge_factor(DECC_CODES, outputs, taps, 1.25, 0.020, nulled[:4])
+    outputs[1] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.charge_factor(DECC_CODES, outputs, taps, 1.25, 0.020, nulled)
 
+
+# ---------------------------------------------------------------- linearity
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_nonlinearity_of_a_bow(order):

@@ -2,7 +2,7 @@
 # test_post.py                 bench post-processing on synthetic tables
 # ---------------------------------------------------------------------------
 
-import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -35,6 +35,13 @@ def chain_table(path, v0, v1, code, srch_low_at=150e-6):
     for bit in range(10):
         columns[f"v(lg_d{bit})"] = np.full(time.size, 1.2 * ((code >> bit) & 1))
     write_table(path / "chain.txt", columns)
+    marks = [("ramp", 12e-6, 60, 2400, 1200), ("mark0", 20e-6, 68, 2800, 1400), ("mark1", 68e-6, 548, 20800, 7400),
+             ("mark2", 76e-6, 628, 23800, 8400), ("mark3", 156e-6, 1428, 53800, 18400), ("end", 172e-6, 1588, 59800, 20400)]
+    lines = []
+    for name, at, cpu, iterations, points in marks:
+        lines += [f"count {name} at {at:g}", f"Total analysis time (seconds) = {cpu:g}",
+                  f"Transient iterations = {iterations}", f"Transient timepoints = {points}"]
+    (path / "run.log").write_text("\n".join(lines) + "\n")
 
 
 def test_chain_figures(tmp_path):
@@ -44,6 +51,24 @@ def test_chain_figures(tmp_path):
     assert figures["i_analog_ua"] == pytest.approx(212, rel=1e-6)
     assert figures["code"] == 592
     assert figures["gain_mv_per_ff"] == pytest.approx(160)
+
+
+def test_chain_cost_counts(tmp_path):
+    chain_table(tmp_path, 0.0, 0.02, 591)
+    figures = post.chain(tmp_path)
+    assert figures["ramp_points_per_us"] == pytest.approx(100)
+    assert figures["hold_iter_per_us"] == pytest.approx(50)
+    assert figures["period_iter"] == pytest.approx(3000)
+    assert figures["period_points"] == pytest.approx(1000)
+    assert figures["period_cpu_s"] == pytest.approx(80)
+    assert figures["search_cpu_s_per_period"] == pytest.approx(80)
+
+
+def test_chain_without_cost_marks_fails(tmp_path):
+    chain_table(tmp_path, 0.0, 0.02, 591)
+    (tmp_path / "run.log").write_text("Circuit: * chain\n")
+    with pytest.raises(MeasureError):
+        post.chain(tmp_path)
 
 
 def test_chain_negative_residual(tmp_path):
@@ -60,31 +85,6 @@ def test_chain_unfinished_search_fails(tmp_path):
 def test_chain_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.chain(tmp_path)
-
-
-# ---------------------------------------------------------------- settle
-
-def settle_table(path, name, tau, step):
-    time = np.linspace(40e-6, 60.2e-6, 20201)
-    edge = post.SETTLE_EDGE
-    output = np.where(time < edge, 0.0, step * (1 - np.exp(-(time - edge) / tau)))
-    write_table(path / f"settle_{name}.txt", {
-        "time": time,
-        "v(xafe.csa_outp)": 1.65 + output / 2,
-        "v(xafe.csa_outn)": 1.65 - output / 2,
-        "v(xafe.pga_outp)": np.full(time.size, 1.65),
-        "v(xafe.pga_outn)": np.full(time.size, 1.65),
-    })
-
-
-@pytest.mark.parametrize("slow", ["gain1", "gain8"])
-def test_settle_reports_the_slower_case(tmp_path, slow):
-    for name in ("gain1", "gain8"):
-        settle_table(tmp_path, name, 0.6e-6 if name == slow else 0.3e-6, 1.2 if name == "gain1" else 0.14)
-    figures = post.settle(tmp_path)
-    # the last sample sits 1.1e-8 of the step short of the final value
-    assert figures["t_us"] == pytest.approx(0.6 * math.log(1000), rel=2e-2)
-    assert figures[f"t_{slow}_us"] == figures["t_us"]
 
 
 # ---------------------------------------------------------------- linearity
@@ -120,22 +120,33 @@ def test_main_rejects_unknown_bench(capsys):
 
 # ---------------------------------------------------------------- DECC
 
-def decc_tables(path, factor=102.4, gain=0.02, bad_node=None, nodes=1025):
+NETLIST = Path(__file__).parent.parent / "netlist"
+
+
+def decc_tables(path, factor=102.4, gain=0.02, bad_node=None, nodes=1025, nulled=1.0, error_ff=None):
+    """Taps of an ideal string and a CSA output in the bench's periods.
+
+    Each period's reset level differs, the charge steps in at tick 17, and
+    error_ff adds charge at chosen codes.
+    """
     volts = 2.5 * np.arange(1025) / 1024
     if bad_node is not None:
         volts[bad_node] += 0.4 * 2.5 / 1024
-    lines = [f"tap{k} = {volts[k]:.9e}" for k in range(1, nodes)]
+    lines = [f"tap{k} = {volts[k]:.10e}" for k in range(1, nodes)]
     (path / "decc_taps.txt").write_text("\n".join(lines) + "\n")
     vref = volts[512]
-    time = np.linspace(30e-6, 75.8e-6, 4581)
+    time = np.arange(20e-6, post.period_time(post.DECC_GAIN_PERIOD, 30), 10e-9)
     output = np.zeros(time.size)
     signal = np.zeros(time.size)
-    schedule = [(post.DECC_PERIODS[code], code, -0.25 * (512 - code)) for code in post.DECC_PERIODS]
-    schedule.append((post.DECC_GAIN_PERIOD, 512, post.DECC_GAIN_FF))
-    for period, code, null in schedule:
-        mask = time >= post.period_time(period, 4)
-        signal[mask] = null
-        output[mask] = gain * (factor * (vref - volts[code]) + null)
+    schedule = [(period, code, -factor * (vref - volts[code]) * nulled) for code, period in post.DECC_PERIODS.items()]
+    schedule.append((post.DECC_GAIN_PERIOD, 512, 4.0))
+    for period, code, level in schedule:
+        reset = 0.004 * (period - 4)
+        charge = factor * (vref - volts[code]) + level + (error_ff or {}).get(code, 0.0)
+        start = time >= post.period_time(period, 1)
+        signal[start] = level
+        output[start] = reset
+        output[time >= post.period_time(period, 17)] = reset + gain * charge
     write_table(path / "decc_tran.txt", {"time": time, "v(xafe.csa_outp)": 1.65 + output / 2,
                                          "v(xafe.csa_outn)": 1.65 - output / 2, "v(dcs)": signal})
 
@@ -146,18 +157,72 @@ def test_decc_figures_from_tables(tmp_path):
     assert figures["step_ff"] == pytest.approx(0.25, rel=1e-4)
     assert figures["range_ff"] == pytest.approx(127.75, rel=1e-4)
     assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-3)
-    assert figures["gain_mv_per_ff"] == pytest.approx(20, rel=1e-6)
+    assert figures["fit_residual_steps"] == pytest.approx(0, abs=1e-3)
+    assert figures["gain_mv_per_ff"] == pytest.approx(20, rel=1e-4)
+    assert figures["charge_ff_per_v"] == pytest.approx(102.4, rel=1e-4)
     assert figures["codes_misrouted"] == 0
+    # the reset level of period 6 (code 1023) is the largest held output
+    assert figures["worst_null_mv"] == pytest.approx(8, rel=1e-3)
 
 
 def test_decc_half_charge_halves_the_step(tmp_path):
     decc_tables(tmp_path, factor=51.2)
-    assert post.decc(tmp_path)["step_ff"] == pytest.approx(0.125, rel=1e-4)
+    figures = post.decc(tmp_path)
+    assert figures["step_ff"] == pytest.approx(0.125, rel=1e-4)
+    assert figures["gain_mv_per_ff"] == pytest.approx(20, rel=1e-4)
+
+
+def test_decc_half_step_at_mid_scale_shows_in_the_fit_residual(tmp_path):
+    # five codes, so the line absorbs a fifth of an error at code 512
+    decc_tables(tmp_path, error_ff={512: 0.125})
+    figures = post.decc(tmp_path)
+    assert figures["fit_residual_steps"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0, 1023), (1023, 0)])
+def test_decc_worst_null_in_both_orders(tmp_path, first, second):
+    decc_tables(tmp_path, error_ff={first: 2.0, second: -3.0})
+    # code 0 (period 2) holds a reset level of -8 mV and code 1023 (period 6) one of +8 mV
+    reset = {0: -8, 1023: 8}
+    expected = max(abs(reset[first] + 40), abs(reset[second] - 60))
+    assert expected == (68 if second == 0 else 52)
+    assert post.decc(tmp_path)["worst_null_mv"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_decc_code_outside_the_null_window_fails(tmp_path):
+    decc_tables(tmp_path, nulled=0.9)
+    with pytest.raises(MeasureError, match="outside"):
+        post.decc(tmp_path)
 
 
 def test_decc_bad_tap_shows_in_dnl(tmp_path):
     decc_tables(tmp_path, bad_node=700)
     assert post.decc(tmp_path)["dnl_lsb"] == pytest.approx(0.4, rel=1e-2)
+
+
+def test_decc_maps_codes_through_the_channel_as_wired(tmp_path):
+    decc_tables(tmp_path)
+    text = (NETLIST / "leycal_afe.sp").read_text()
+    crossed = text.replace("lg_d3    D3 ", "lg_dX    D3 ").replace("lg_d4    D4 ", "lg_d3    D4 ")
+    crossed = crossed.replace("lg_dX    D3 ", "lg_d4    D3 ")
+    assert crossed != text
+    (tmp_path / "leycal_afe.sp").write_text(crossed)
+    figures = post.decc(tmp_path, tmp_path / "leycal_afe.sp", NETLIST)
+    assert figures["codes_misrouted"] == 512
+    # code 15 reads node 23 and code 16 reads node 8
+    assert figures["dnl_lsb"] == pytest.approx(16, rel=1e-3)
+
+
+def test_decc_undriven_tree_gates_fail(tmp_path):
+    decc_tables(tmp_path)
+    text = (NETLIST / "leycal_afe.sp").read_text()
+    wrong = text.replace("D9B D8B D7B D6B D5B D4B D3B D2B D1B D0B AVDD decc_dac",
+                         "DB9 DB8 DB7 DB6 DB5 DB4 DB3 DB2 DB1 DB0 AVDD decc_dac")
+    assert wrong != text
+    (tmp_path / "leycal_afe.sp").write_text(wrong)
+    with pytest.raises(MeasureError, match="not driven|driven by 0"):
+        post.decc(tmp_path, tmp_path / "leycal_afe.sp", NETLIST)
 
 
 def test_decc_missing_node_fails(tmp_path):
@@ -170,5 +235,12 @@ def test_decc_garbled_tap_file_fails(tmp_path):
     decc_tables(tmp_path)
     with open(tmp_path / "decc_taps.txt", "a") as handle:
         handle.write("tap12 = nonsense\n")
+    with pytest.raises(MeasureError):
+        post.decc(tmp_path)
+
+
+def test_decc_missing_transient_fails(tmp_path):
+    decc_tables(tmp_path)
+    (tmp_path / "decc_tran.txt").unlink()
     with pytest.raises(MeasureError):
         post.decc(tmp_path)

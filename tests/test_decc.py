@@ -1,0 +1,124 @@
+# ---------------------------------------------------------------------------
+# test_decc.py                 DECC deck against its generator and post
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from leycal import post
+
+ROOT = Path(__file__).parent.parent
+DECK = ROOT / "tb" / "decc.sp"
+DVDD = 1.2
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("bench_pwl", ROOT / "scripts" / "bench_pwl.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def value(word):
+    """A PWL value or time: a number with an optional u, or a {expression} of dvdd."""
+    if word.startswith("{"):
+        match = re.fullmatch(r"\{(?:(\d+)\*)?dvdd\}", word)
+        assert match, word
+        return int(match[1] or 1) * DVDD
+    return float(word[:-1]) * 1e-6 if word.endswith("u") else float(word)
+
+
+def pwl(name, text):
+    """(time, level) points of the source called name."""
+    for line in logical_lines(text):
+        if line.split()[:1] == [name]:
+            words = re.search(r"pwl\((.*)\)", line)[1].split()
+            return [(value(words[index]), value(words[index + 1])) for index in range(0, len(words), 2)]
+    raise AssertionError(f"no source {name}")
+
+
+def level(points, at):
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= at <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def code_at(text, at):
+    return sum((level(pwl(f"Vd{bit}", text), at) > DVDD / 2) << bit for bit in range(10))
+
+
+@pytest.fixture(scope="module")
+def deck():
+    return DECK.read_text()
+
+
+# ---------------------------------------------------------------- stimulus
+
+def test_generated_blocks_are_current(deck):
+    generator = load_generator()
+    stimulus = "\n".join([generator.BEGIN, *generator.decc(), generator.END])
+    taps = "\n".join([generator.TAPS_BEGIN, *generator.decc_run(), generator.TAPS_END])
+    assert stimulus in deck
+    assert taps in deck
+
+
+@pytest.mark.parametrize("code", sorted(post.DECC_PERIODS))
+def test_each_measured_code_is_nulled(deck, code):
+    period = post.DECC_PERIODS[code]
+    for tick in (post.DECC_REFERENCE_TICK, post.DECC_READ_TICK):
+        at = post.period_time(period, tick)
+        assert code_at(deck, at) == code
+        assert level(pwl("VDCS", deck), at) == pytest.approx(-0.25 * (512 - code))
+
+
+def test_gain_period_adds_capacitance_at_mid_scale(deck):
+    at = post.period_time(post.DECC_GAIN_PERIOD, post.DECC_READ_TICK)
+    reference = post.period_time(post.DECC_PERIODS[512], post.DECC_READ_TICK)
+    assert code_at(deck, at) == 512
+    assert level(pwl("VDCS", deck), at) - level(pwl("VDCS", deck), reference) == pytest.approx(4.0)
+
+
+def test_reads_fall_in_the_right_phases(deck):
+    for period in [*post.DECC_PERIODS.values(), post.DECC_GAIN_PERIOD]:
+        reference = post.period_time(period, post.DECC_REFERENCE_TICK)
+        read = post.period_time(period, post.DECC_READ_TICK)
+        assert level(pwl("Vph1", deck), reference) == pytest.approx(DVDD)
+        assert level(pwl("Vph1a", deck), reference) == 0
+        assert level(pwl("Vph2", deck), reference) == 0
+        assert level(pwl("Vph2", deck), read) == pytest.approx(DVDD)
+        assert level(pwl("Vexc", deck), read) == pytest.approx(DVDD)
+
+
+def test_run_covers_every_read(deck):
+    words = next(line for line in logical_lines(deck) if line.startswith("tran ")).split()
+    stop, start = value(words[2]), value(words[3])
+    first = min(post.DECC_PERIODS.values())
+    assert start <= post.period_time(first, post.DECC_REFERENCE_TICK)
+    assert stop >= post.period_time(post.DECC_GAIN_PERIOD, post.DECC_READ_TICK)
+
+
+# ---------------------------------------------------------------- string nodes
+
+def test_deck_prints_the_traced_string(deck):
+    printed = dict(re.findall(r"^let tap(\d+) = v\((\S+)\)\[last\]$", deck, re.M))
+    assert len(printed) == 1024
+    for k in range(1, 1025):
+        net = post.decc_tap_net(k)
+        assert printed[str(k)] == (net if k == 1024 else f"xafe.{net}")
+    assert "> decc_taps.txt" in deck
