@@ -8,8 +8,8 @@
 .subckt decc_sw INP INN TAP VREF VREF1 SRCH SRCHB PH1D PH1DB PH2 PH2B AVDD VSS
 
 * storage pair, near plates on the CSA inputs
-XCP   INP  FARP cap_cmim w=9.24u l=9.24u                        ; 128 fF, Coff'
-XCN   INN  FARN cap_cmim w=9.24u l=9.24u                        ; 128 fF, matched twin
+XCP   INP  FARP cap_cmim w=9.185u l=9.185u  ; Coff' 128 fF: 1.5 fF/um^2 x 84.36 um^2 + 0.04 fF/um x 36.74 um
+XCN   INN  FARN cap_cmim w=9.185u l=9.185u  ; matched twin of XCP
 
 * INP half: TAP on PH1D, then VREF (or VREF1 while searching) on PH2
 XSP1N FARP PH1D  TAP   VSS  sg13_hv_nmos w=1u l=0.45u ng=1       ; TG, any tap from 0 to VEXC

@@ -29,6 +29,16 @@ RPH1B      D1B   PH1B  1k
 RPH2       D2    PH2   1k
 RPH2B      D2B   PH2B  1k
 
+* PH1D equals PH1 in both states run here (transfer, and ticks 9 to 15)
+RPH1D      D1    PH1D  1k
+RPH1DB     D1B   PH1DB 1k
+
+* normal operation, search off
+VSRCH      DSR   0     0
+VSRCHB     DSRB  0     {vdd}
+RSRCH      DSR   SRCH  1k
+RSRCHB     DSRB  SRCHB 1k
+
 * gain code 31
 VG         DG    0     {vdd}
 VGB        DGB   0     0
@@ -58,16 +68,18 @@ Xcmp       AVDD VSS PGA_OUTP PGA_OUTN STB CMP_Q CMP_QB comparator
 XCQ        CMP_Q  VSS cparasitic c=10f                     ; ls_dn input, estimate
 XCQB       CMP_QB VSS cparasitic c=10f
 
-* DECC storage halves at code 512, where TAP equals VREF, in PH2: INP's far
-* plate on VREF (the string's middle, 52 kohm) and INN's on TAP (string and
-* tree, 15 ns with 128 fF). Both resistors are noiseless, because the
-* estimate adds the halves' kT/C in post.
-XCDP       INP   FARP  cap_cmim w=9.18u l=9.18u
-XCDN       INN   FARN  cap_cmim w=9.18u l=9.18u
+* ------------------------------------------------------------------ DECC
+* Storage pair and switches at code 512, where TAP equals VREF. In PH2 INP's
+* far plate sits on VREF (the string's middle, 52 kohm) and INN's on TAP
+* (string and tree, 15 ns with 128 fF). The string resistors are noiseless,
+* because the estimate adds the halves' kT/C in post.
+Xdecc      INP INN TAP VREF VREF1 SRCH SRCHB PH1D PH1DB PH2 PH2B AVDD VSS decc_sw
 VREFS      REFS  0     1.25
+VREF1S     REF1S 0     {1.25 + 2.5/1024}
 VTAPS      TAPS  0     1.25
-RVREF      FARP  REFS  52k  noisy=0
-RTAP       FARN  TAPS  120k noisy=0
+RVREF      VREF  REFS  52k  noisy=0
+RVREF1     VREF1 REF1S 52k  noisy=0
+RTAP       TAP   TAPS  120k noisy=0
 
 * ------------------------------------------------------------------ DC paths
 * The switched-capacitor nodes float in this phase. Noiseless 1 GH inductors
