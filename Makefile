@@ -12,7 +12,7 @@ RTL       := rtl/leycal_ctrl.sv
 COSIM_VVP := $(BUILD)/rtl/leycal_ctrl_cosim.vvp
 LOGIC_VVP := $(BUILD)/rtl/leycal_ctrl_tb.vvp
 
-.PHONY: all setup rtl sim bench logic-bench test check clean
+.PHONY: all setup rtl sim bench trim-negative logic-bench test check clean
 
 all: rtl
 
@@ -53,6 +53,10 @@ sim: setup rtl
 # One bench at one corner: make bench BENCH=settle CORNER=ss_hot
 bench: setup rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The trim search at -20 fF, kept out of CI for its run time
+trim-negative: setup rtl
+	LEYCAL_TRIM_MISMATCH_FF=-20 $(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
 
 # ------------------------------------------------------------------ checks
 

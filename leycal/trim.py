@@ -18,7 +18,6 @@ from leycal import measure
 from leycal.measure import MeasureError
 from leycal.post import PERIOD, RESET_RELEASE, TICK, code_from_bits, differential, period_time
 
-MISMATCHES_FF = (20.0, -20.0)
 GAIN_CODES = (31, 0)
 SEARCH_END = period_time(17, 4)
 WARMUP_PERIODS = 3
@@ -144,16 +143,30 @@ def trim_one(mismatch_ff, base, dvdd):
     return code, residuals
 
 
+def mismatches_ff(text):
+    """Injected mismatches in fF from a comma-separated list, +20 fF by default."""
+    try:
+        values = tuple(float(item) for item in text.split(","))
+    except ValueError:
+        raise MeasureError(f"not a list of mismatches in fF: {text!r}") from None
+    if not values or any(value == 0 for value in values):
+        raise MeasureError(f"mismatches must be non-zero: {text!r}")
+    return values
+
+
 def main():
     base = Path(os.environ["SIGNOFF_DIR"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
+
+    # CI searches +20 fF only; make trim-negative runs -20 fF through this variable
     try:
-        results = [trim_one(mismatch, base, dvdd) for mismatch in MISMATCHES_FF]
+        mismatches = mismatches_ff(os.environ.get("LEYCAL_TRIM_MISMATCH_FF", "20"))
+        results = [trim_one(mismatch, base, dvdd) for mismatch in mismatches]
     except MeasureError as error:
         print(f"error: trim: {error}", file=sys.stderr)
         return 1
     worst = 0.0
-    for mismatch, (code, residuals) in zip(MISMATCHES_FF, results):
+    for mismatch, (code, residuals) in zip(mismatches, results):
         sign = "pos" if mismatch > 0 else "neg"
         print(f"code_{sign} = {code}")
         for gain, value in residuals.items():

@@ -51,3 +51,15 @@ def test_check_deck_schedules_both_gains(tmp_path, monkeypatch):
     first = trim.WARMUP_PERIODS
     assert level_at(bit0, period_time(first, 20)) == 0
     assert level_at(bit0, period_time(first + 1, 20)) == pytest.approx(1.2)
+
+
+def test_mismatch_list_defaults_and_signs():
+    assert trim.mismatches_ff("20") == (20.0,)
+    assert trim.mismatches_ff("20,-20") == (20.0, -20.0)
+    assert trim.mismatches_ff("-20") == (-20.0,)
+
+
+@pytest.mark.parametrize("text", ["", "20,x", "0", "20,,-20"])
+def test_mismatch_list_rejects_garbage(text):
+    with pytest.raises(trim.MeasureError):
+        trim.mismatches_ff(text)
