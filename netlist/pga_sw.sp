@@ -57,13 +57,15 @@ XGP4P  AP4 GB4 VIP  AVDD sg13_hv_pmos w=8u l=0.45u ng=1   $ twice XGP4N, PMOS mo
 XGP4R  AP4 GB4 VOCM VSS  sg13_hv_nmos w=4u l=0.45u ng=1   $ as XGP4N, parks plate at VOCM
 
 * feedback capacitor and CDS switches, SUMP
+* Cf closes the loop as soon as PH1 falls, not at PH2. A loop left open from
+* tick 15 to tick 17 let the outputs run to a rail every period.
 XCFP   SUMP FBN cap_cmim w=6.38u l=6.38u  $ 62 fF Cf, gain 1 at code 0
 XAZPN  SUMP PH1  OUTN VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ base switch, small injection on SUMP
 XAZPP  SUMP PH1B OUTN AVDD sg13_hv_pmos w=1u l=0.45u ng=1  $ as XAZPN, balanced injection
 XFRPN  FBN  PH1  VOCM VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ base switch, resets Cf to VOCM
 XFRPP  FBN  PH1B VOCM AVDD sg13_hv_pmos w=1u l=0.45u ng=1  $ as XFRPN, balanced injection
-XFOPN  FBN  PH2  OUTN VSS  sg13_hv_nmos w=2u l=0.45u ng=1  $ twice base, low R in the loop
-XFOPP  FBN  PH2B OUTN AVDD sg13_hv_pmos w=4u l=0.45u ng=1  $ twice XFOPN, PMOS mobility
+XFOPN  FBN  PH1B OUTN VSS  sg13_hv_nmos w=2u l=0.45u ng=1  $ twice base, low R in the loop
+XFOPP  FBN  PH1  OUTN AVDD sg13_hv_pmos w=4u l=0.45u ng=1  $ twice XFOPN, PMOS mobility
 
 * input array, SUMN
 XCIN   SUMN VIN cap_cmim w=6.38u l=6.38u  $ 62 fF fixed part, equal to the feedback capacitor
@@ -122,8 +124,8 @@ XAZNN  SUMN PH1  OUTP VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ twin of XAZPN
 XAZNP  SUMN PH1B OUTP AVDD sg13_hv_pmos w=1u l=0.45u ng=1  $ twin of XAZPP
 XFRNN  FBP  PH1  VOCM VSS  sg13_hv_nmos w=1u l=0.45u ng=1  $ twin of XFRPN
 XFRNP  FBP  PH1B VOCM AVDD sg13_hv_pmos w=1u l=0.45u ng=1  $ twin of XFRPP
-XFONN  FBP  PH2  OUTP VSS  sg13_hv_nmos w=2u l=0.45u ng=1  $ twin of XFOPN
-XFONP  FBP  PH2B OUTP AVDD sg13_hv_pmos w=4u l=0.45u ng=1  $ twin of XFOPP
+XFONN  FBP  PH1B OUTP VSS  sg13_hv_nmos w=2u l=0.45u ng=1  $ twin of XFOPN
+XFONP  FBP  PH1  OUTP AVDD sg13_hv_pmos w=4u l=0.45u ng=1  $ twin of XFOPP
 
 * wire loads and MIM bottom plates (estimates)
 XCW1  SUMP VSS cparasitic c=4f
