@@ -2,17 +2,23 @@
 # Makefile                     Leycal build, simulation and sign-off
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/leycal.toml
-BUILD   := build
-CORNER  ?= tt
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/leycal.toml
+BUILD    := build
+CORNER   ?= tt
+PATIENCE ?= 80
+
+# CI keeps the chain and trim benches short (their rows stay pending); the
+# design targets run them through a configuration that multiplies every
+# time-out by PATIENCE.
+SIM_CONFIG := $(BUILD)/sim.toml
 
 RTL       := rtl/leycal_ctrl.sv
 COSIM_VVP := $(BUILD)/rtl/leycal_ctrl_cosim.vvp
 LOGIC_VVP := $(BUILD)/rtl/leycal_ctrl_tb.vvp
 
-.PHONY: all setup rtl sim bench trim-negative logic-bench test check clean
+.PHONY: all setup rtl sim-config sim bench trim-negative logic-bench test check clean
 
 all: rtl
 
@@ -46,17 +52,21 @@ logic-bench: $(LOGIC_VVP)
 
 # ------------------------------------------------------------------ simulation
 
+sim-config:
+	mkdir -p $(BUILD)
+	printf 'include  = "$(CONFIG)"\npatience = $(PATIENCE)\n' > $(SIM_CONFIG)
+
 # Whole channel at one corner, printing its figures
-sim: setup rtl
-	$(SIGNOFF) sim $(CONFIG) chain --corner $(CORNER)
+sim: setup rtl sim-config
+	$(SIGNOFF) sim $(SIM_CONFIG) chain --corner $(CORNER)
 
 # One bench at one corner: make bench BENCH=settle CORNER=ss_hot
-bench: setup rtl
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+bench: setup rtl sim-config
+	$(SIGNOFF) sim $(SIM_CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # The trim search at -20 fF, kept out of CI for its run time
-trim-negative: setup rtl
-	LEYCAL_TRIM_MISMATCH_FF=-20 $(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER)
+trim-negative: setup rtl sim-config
+	LEYCAL_TRIM_MISMATCH_FF=-20 $(SIGNOFF) sim $(SIM_CONFIG) trim --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------------ checks
 

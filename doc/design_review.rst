@@ -13,7 +13,8 @@ The plan was broken by working concrete cases through it by hand, before any
 circuit existed. Each finding that held is listed in the table below with its
 failing case, severity, the fix carried into the design, and the test or run
 that covers it. R1 to R7 come from the first review of the plan, C1 to C4 from
-the second.
+the second, R8 to R13 from a reading of the first cut as a netlist and its
+runs at tt, and R14 to R16 from a second reading of the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -91,12 +92,12 @@ the second.
        swapped pair of decoder bits passes every row.
      - High
      - Every code is mapped to the string node that the tree connects to TAP
-       by a switch-level trace of the decc_dac netlist, and DNL is taken from
-       those nodes; the trim bench runs -20 fF as well as +20 fF. A SPICE DC
-       sweep through the tree took 6 to 15 s a code and was not used.
-     - ``decc.dnl_lsb`` and ``decc.codes_misrouted``; ``trim.residual_neg_*``
-       (pending with the trim bench); ``tests/test_decoder.py`` shows a D3/D4
-       swap misroutes codes 8 and 16.
+       by a switch-level trace of the flattened channel (R8), and DNL is
+       taken from those nodes; ``make trim-negative`` runs -20 fF as well
+       (R13). A SPICE DC sweep through the tree took 6 to 15 s a code and was
+       not used.
+     - ``decc.dnl_lsb`` and ``decc.codes_misrouted``; ``tests/test_decoder.py``
+       shows that swapped code lines misroute codes.
    * - C3
      - The final code is bounded by the tests of k and k+1, and one of them
        was decided by a single compare at a higher bit.
@@ -110,6 +111,86 @@ the second.
      - A 60 fF step at gain 8 saturates the PGA, which drops most of the
        CSA's load and makes settling read 2.7 times fast.
      - High
-     - The settle bench runs 60 fF at gain 1 and 7 fF at gain 8 and reports
-       the longer time.
+     - The settle bench runs 60 fF at gain 1 and 10 fF at gain 8 and reports
+       the longer time (R15).
      - ``settle.t_gain1_us``, ``settle.t_gain8_us``, row ``csa_settling``.
+   * - R8
+     - ``leycal_afe`` connected the DB9..DB0 ports of decc_dac to nets that
+       nothing drove, so half of every tree level and two root gates hung on
+       ``rshunt`` and the tap was not the code's tap.
+     - High
+     - The complements D9B..D0B of the level shifters drive the DB ports.
+       The decoder trace runs on the flattened channel and fails when a tree
+       gate is not driven by a level-shifter output.
+     - ``tests/test_decoder.py`` applies the undriven wiring to a copy of
+       the channel and sees the trace fail; ``decc.codes_misrouted``.
+   * - R9
+     - DNL came from string node voltages through a map traced on the leaf's
+       text, and the four-code fit kept only its slope, so R8 passed.
+     - High
+     - The map is traced through the channel as wired, the charge is
+       measured at codes 0, 511, 512, 513 and 1023, and the fit residual is
+       printed.
+     - ``decc.fit_residual_steps``, ``decc.dnl_lsb``, rows ``decc_step``,
+       ``decc_range`` and ``decc_dnl``.
+   * - R10
+     - The settle bench held PH2 for 12 us at code 512, where no far plate
+       moves.
+     - Medium
+     - The bench runs in the channel's phases at code 1023 with its nulling
+       dC, so both far plates swing, and holds PH2 8 us longer.
+     - Row ``csa_settling``; ``tests/test_settle.py``.
+   * - R11
+     - The storage pair was 129.5 fF (9.24 um with the kit's perimeter
+       term) while two benches retyped 9.18 um.
+     - Medium
+     - 9.185 um from the area and perimeter terms (128.0 fF); the noise and
+       csa_loop benches instantiate decc_sw.
+     - ``noise.in_af_rthz``, ``csa_loop.pm_deg``; design notes, entry 5.8.
+   * - R12
+     - The whole channel took about 3 h of CPU at tt, 500 s a period.
+     - High
+     - The chain restores ngspice's trtol of 7 that XSPICE lowers to 1,
+       starts its clock once the supplies are up, ramps VEXC after AVDD, and
+       prints its own counts. KLU, a looser reltol and a digital clock were
+       tried and fail (design notes, section 4). The period budget is not
+       reached.
+     - ``chain.period_iter``, ``chain.period_points``,
+       ``chain.period_cpu_s``; listed in ``signoff/pending``.
+   * - R13
+     - CI searched twelve times in the trim bench (+20 and -20 fF at six
+       mismatch samples).
+     - Medium
+     - +20 fF in CI; ``make trim-negative`` runs -20 fF.
+     - ``tests/test_trim.py``; CI wall time.
+   * - R14
+     - A settling time taken before the read instant can never exceed
+       3.225 us, so a slow CSA would pass the 4 us row.
+     - Medium
+     - ``t_us`` is the last time the error exceeds 0.1 % over the whole
+       hold, and the bench gives no value if the output never settles.
+     - ``tests/test_settle.py``; ``settle.err_pct_at_read`` as a second
+       figure.
+   * - R15
+     - At gain 8 a 60 fF step clips the PGA, which unloads the CSA.
+     - Medium
+     - Two cases, gain 8 with +10 fF and gain 1 with +60 fF; the bench fails
+       if the PGA leaves its linear range.
+     - ``settle.pga_err_gain8_pct``, ``settle.pga_headroom_gain8_v``;
+       ``tests/test_settle.py``.
+   * - R16
+     - CI carries about 270 DECC-bearing periods, 37 core-hours at 500 s a
+       period.
+     - High
+     - A period is budgeted at 100 s and its counts are recorded in every
+       chain run. The measured period is about 3,700 iterations, 220 to
+       300 s, so the budget is not met and the chain and trim benches stay
+       pending in CI.
+     - ``chain.period_iter``; CI core-minutes in the README.
+   * - C5
+     - The PGA ran open loop from tick 15 to tick 17, because Cf reached the
+       output only on PH2; its outputs ran toward a rail every period.
+     - Medium
+     - Cf's output switches close on PH1B, when the PGA takes its
+       reference.
+     - ``settle.pga_headroom_gain8_v``; design notes, entry 4.7.

@@ -13,13 +13,14 @@ Leycal whole channel: power-up trim of a 20 fF mismatch on the real logic
 .param cmis = 20f
 
 * clock, reset and gain pin at DVDD
-VCLK       clk_src 0 pulse(0 {dvdd} 0 2n 2n 123n 250n)
+* The clock starts once the supplies are up, on the same edges as from t = 0.
+VCLK       clk_src 0 pulse(0 {dvdd} 12u 2n 2n 123n 250n)
 RCLK       clk_src clk_pin 1k
 CCLK       clk_pin 0 5f
 VRST       rst_src 0 pwl(0 0 20.1u 0 20.102u {dvdd})
 RRST       rst_src rst_pin 1k
 CRST       rst_pin 0 5f
-VGAIN      gain_src 0 {dvdd}
+VGAIN      gain_src 0 pwl(0 0 10u {dvdd})
 RGAIN      gain_src gain_pin 1k
 CGAIN      gain_pin 0 5f
 
@@ -40,9 +41,33 @@ Adac       [dg_ph1a dg_ph1 dg_ph1d dg_ph2 dg_exc dg_stb dg_srch dg_d9 dg_d8 dg_d
 VDCS       DCS 0 pwl(0 0 165u 0 165.1u 1)
 
 .control
+* XSPICE lowers trtol to 1 for the whole circuit once an A device is present;
+* xtrtol restores the default of 7 (design notes, run time of the channel).
+set xtrtol=7
 save v(xafe.pga_outp) v(xafe.pga_outn) i(vavdd) i(vvexc) v(lg_d9) v(lg_d8) v(lg_d7) v(lg_d6)
 + v(lg_d5) v(lg_d4) v(lg_d3) v(lg_d2) v(lg_d1) v(lg_d0) v(lg_srch) v(dvdd)
+
+* cost counts at the end of the ramp, the reset hold, period 6 and the search
+stop when time > 12u
 tran 10n 172u 0 100n
+echo "count ramp at 12e-6"
+rusage time traniter tranpoints
+compose marks values 20e-6 68e-6 76e-6 156e-6
+let index = 0
+repeat 4
+  let next = marks[index]
+  delete all
+  stop when time > $&next
+  resume
+  echo "count mark$&index at $&next"
+  rusage time traniter tranpoints
+  let index = index + 1
+end
+delete all
+resume
+echo "count end at 172e-6"
+rusage time traniter tranpoints
+
 set wr_vecnames
 set wr_singlescale
 wrdata chain.txt v(xafe.pga_outp) v(xafe.pga_outn) i(vavdd) i(vvexc) v(lg_d9) v(lg_d8) v(lg_d7)

@@ -14,7 +14,7 @@ VAVDD      avdd_src 0 pwl(0 0 10u {vdd})
 RAVDD      avdd_src AVDD 1
 VDVDD      dvdd_src 0 pwl(0 0 10u {dvdd})
 RDVDD      dvdd_src DVDD 1
-VVEXC      vexc_src 0 pwl(0 0 10u 2.5)
+VVEXC      vexc_src 0 pwl(0 0 10u 0 12u 2.5)
 RVEXC      vexc_src VEXC 10
 CVEXC      VEXC 0 100n
 

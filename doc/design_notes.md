@@ -1,7 +1,9 @@
 # Leycal design notes
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix that was made. Figures are schematic, typical corner, unless stated.
+Each entry is a failure met while building the channel, with its cause and
+the fix that was made. Sections 1 to 3 come from the first cut, sections 4 and
+5 from the repairs that followed its review. Figures are schematic, typical
+corner, unless stated.
 
 ## 1. Blocks
 
@@ -95,6 +97,123 @@ the fix that was made. Figures are schematic, typical corner, unless stated.
    VEXC and the code lines) the linearity deck still stops at the same edge,
    so the trouble comes with the DECC's presence on VEXC and the code lines,
    not with the tap path. PH2 is the edge where exc_drv swings PM and PMB from
-   VEXC, which also holds the wells of the PMOS tree half. The cause is not
-   found yet; the decc, linearity and settle rows stay pending.
+   VEXC, which also holds the wells of the PMOS tree half. Section 4 gives
+   the causes found later (entries 4.6 and 4.7).
+
+## 4. Run time and convergence, second pass
+
+The runs named below were made by hand from the decks that `signoff sim`
+writes, with the counters of the kit notes. Runs M are the chain deck with
+decc_dac replaced by a measurement aid (a divider, a behavioural tap and the
+tree's gate loads lumped into one NMOS and one PMOS per code line), which is
+never a bench. Runs R carry the transistor-level DECC. All are at tt. The run
+table is given below.
+
+| run | deck | settings | result |
+|---|---|---|---|
+| M2 | aid chain | reltol 1e-4, trtol 1 (XSPICE default) | period 2: 5,551 iterations, 1,959 points |
+| M3 | aid chain | reltol 1e-4, xtrtol 7 | period 2: 3,669 iterations, 1,247 points |
+| M4 | aid chain | reltol 1e-3, xtrtol 7 | stops at 4.36 us, bias start-up |
+| M5 | aid chain | as M3, bridge delays 1 ps | period 2: 3,668 iterations |
+| M6 | aid chain | as M3, tanh clock without corners | Icarus reports time reversal |
+| M8 | aid chain | as M3, KLU | period 2: 3,701 iterations, 150 s to 36 us against 222 s |
+| M9 | aid chain | reltol 3e-4, xtrtol 7 | period 2: 2,731 iterations, 902 points |
+| M10 | aid chain | reltol 1e-4, xtrtol 20 | stops in the supply ramp |
+| R1 | chain | reltol 1e-4, xtrtol 7 | period 2: 3,624 iterations, 1,243 points, 79 ms an iteration with eight runs on the machine |
+| R2, R3 | chain | reltol 3e-4, xtrtol 7, with and without rshunt | stop at 4.35 us, node avdd |
+| R5, R6 | chain | as R3, with 20 pF on AVDD or with decoupled bias lines | stop at 4.35 us |
+| K5 to K7 | chain | KLU, with and without rshunt or uic | none passes 0.125 us in several minutes |
+| K8 | linearity | KLU | does not pass 2 us in four minutes |
+| L1 | aid linearity | as committed before entry 4.6 | stops at 35.5 us (STB edge), node avdd |
+| L2 | aid linearity | as L1 without rshunt | runs to the end |
+| L3 | aid linearity | PGA of entry 4.7 | stops at 32.25 us (PH2 edge), node avdd |
+| L4 | aid linearity | as L3, the sensor's dC at zero | runs to the end |
+| L5 | aid linearity | as L3, vntol 1e-5 | runs to the end |
+| L6 | aid linearity | as L3, abstol 1e-10, or the sensor model scaled to 1 pF | stops at 32.25 us |
+
+1. **XSPICE lowered trtol from 7 to 1 for the whole channel.** ngspice does
+   this whenever an A device is present ("Reducing trtol to 1 for xspice 'A'
+   devices"), so every deck that carries the logic ran with a truncation
+   tolerance seven times tighter than a plain deck. This is also why the
+   first cut's trial with trtol = 30 changed nothing. The chain deck now sets
+   the control variable `xtrtol` to 7, ngspice's own default. A period then
+   takes 0.66 times the iterations and 0.64 times the points (M2 against M3).
+   The aid predicts the transistor-level counts within 2 % (M3 against R1),
+   so the DECC sets only the cost of an iteration. Larger values stop the
+   supply ramp (M10).
+2. **Half of a search period is the clock.** With xtrtol = 7 a tick without
+   a phase edge costs 56 iterations and 22.5 points (M3). Each clock edge
+   takes about 11 points, because the pulse's corners and the bridge's event
+   each force a breakpoint, after which ngspice restarts at first order with
+   a tenth of the last step. The 32 ticks of a period therefore cost about
+   1,800 of its 3,700 iterations. The phase edges take the rest, 400 to 770
+   iterations each, and the code change at tick 2 is the dearest. Bridge
+   delays of 1 ps change nothing (M5). A clock without corners makes Icarus
+   report time reversals (M6), so the pulse clock stays.
+3. **KLU does not carry the channel.** With the tree in the deck, KLU crawls
+   from the first nanosecond, with or without rshunt and with or without an
+   operating point (K5 to K8). It runs the aid chain with SPARSE's counts and
+   at two thirds of its time (M8), and it runs decc_dac alone from a supply
+   ramp, so the trouble needs the tree inside the channel. Its cause is not
+   found, and every deck stays on SPARSE.
+4. **A looser reltol breaks the supply ramp.** reltol = 3e-4 would save a
+   quarter of a period (M9), but the transistor-level chain then stops at
+   4.35 us, where the bias cell starts (R2, R3). Neither 20 pF of decoupling
+   on AVDD nor decoupled bias lines moved the failure (R5, R6). The chain
+   keeps reltol = 1e-4.
+5. **The clock ran through the supply ramp.** The chain's clock now starts at
+   12 us, once the supplies are up, on the same edges as before. It reaches
+   only the logic, whose reset is asynchronous and held until 20.1 us.
+6. **Benches stopped with "timestep too small" at node avdd at a phase edge**
+   (design note 3.6). The failure moved between edges as unrelated parts of
+   the deck changed (L1 to L3), and it needs the sensor model's dC (L4).
+   vntol = 1e-5 runs the deck to the end (L5), where abstol and a rescaled
+   sensor model do not (L6). The likely cause is that Newton could not meet
+   the default vntol of 1 uV at a node near 0 V that carries the sensor's
+   injected current, such as PM while its driver holds it at VSS. This was
+   not traced node by node. Every deck now runs with vntol =
+   1e-5, which is 6 % of the Newton tolerance on a 1.65 V node at reltol =
+   1e-4.
+7. **The PGA ran open loop from tick 15 to tick 17.** In PH1 the OTA is
+   closed by its auto-zero switches, and Cf reached the output only on PH2,
+   so for 500 ns each period the outputs ran toward a rail (the settle bench
+   saw 0.13 V from a rail at gain 8) and had to recover after PH2. Cf's
+   output switches now close on PH1B, when the reference is taken, so the
+   PGA stays in feedback. The loop benches see the same two states as
+   before.
+
+## 5. DECC, settle and level-shifter benches
+
+1. **The decc bench stopped at 44.47 us** (period 3), partway through a
+   100 ns ramp that switched nine code lines at once, from code 0 to 511. A
+   short copy stopped at the same point of the ramp, and the same copy with
+   2 ns code edges ran through it. The code lines now switch at tick 2 with
+   2 ns edges, as the logic drives them.
+2. **The supply ramp of the decc bench stopped at 2.12 us** with code 511
+   held from time zero (node avdd). The bench holds code 0 through the ramp.
+3. **The CSA common mode is still settling in the first periods.** The
+   reset common mode climbs 1.18, 1.42 and 1.55 V over periods 0 to 2, and
+   the charge read at code 0 is 5.24, 2.53 and 0.92 mV. The decc bench keeps
+   two warm-up periods, and the 0.92 mV left at code 0 (0.18 step) is most of
+   its fit residual.
+4. **Comparator kickback set the settling figure.** With STB at tick 30 in
+   the measured period, the kickback reached the CSA through the PGA's input
+   capacitors (about 45 mV at gain 8, 27 % of the step) and was back inside
+   0.1 % only at 3.92 us. It comes after the decision, so the settle bench
+   holds STB low and the comparator only loads the PGA.
+5. **The settle bench's rail check failed at gain 8** while the PGA ran open
+   loop between ticks 15 and 17 (entry 4.7). The check covers the read
+   instant to the end of the hold.
+6. **The ls_up bench with the real D0 bank stopped in the supply ramp** at
+   4.43 us (node avdd, 100 ns maximum step). The shifter's latch is
+   undecided at low DVDD, settles at about 4.5 us and then swings the whole
+   bank. A maximum step of 20 ns runs through it.
+7. **At ss_cold the same bench did not finish in 30 min.** The tree nodes
+   between off switches are held only by leakage, which is tiny at -40 C.
+   The deck carries rshunt = 1e12 as the system benches do, and the ss_cold
+   run then takes 224 s.
+8. **The storage halves were 129.5 fF.** They were sized from the area term
+   alone (9.24 um), while two benches retyped 9.18 um (127.9 fF). The pair is
+   now 9.185 um from the area and perimeter terms (128.0 fF), and every bench
+   instantiates decc_sw.
 
