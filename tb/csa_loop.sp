@@ -37,16 +37,14 @@ Vdcs  DCS VSS 0
 Rpm   PM  VSS 1k
 Rpmb  PMB VSS 1k
 
-* DECC storage pair and switches at code 512, search off, far plates on the
-* string (about 1 kohm). PH1D equals PH1 in both phases run here.
-Xdecc SUMP SUMN TAP VREF VREF1 SRCH SRCHB P1 P1B P2 P2B AVDD VSS decc_sw
-Rtap  TAP   MID  1k
-Rref  VREF  MID  1k
-Rref1 VREF1 MID1 1k
-Vmid  MID   VSS  1.25
-Vmid1 MID1  VSS  {1.25 + 2.5/1024}
-Rsr   SRCH  VSS  1k
-Rsrb  SRCHB AVDD 1k
+* DECC storage halves, far plates on the string (about 1 kohm)
+* The pair is retyped at decc_sw's size. An instance of decc_sw leaves one
+* NAND node between two off switches, which lost the operating point at
+* ss_hot, and rshunt on every node spoils the gain-code-0 loop at ff_hot.
+XCD1  SUMP FAR cap_cmim w=9.185u l=9.185u
+XCD2  SUMN FAR cap_cmim w=9.185u l=9.185u
+Rfar  FAR VREF 1k
+Vref  VREF VSS 1.25
 
 * PGA input: Cin from each output to the PGA summing node
 XCIP  OUTP PGP cap_cmim w={cw} l={cw}
