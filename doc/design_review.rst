@@ -144,8 +144,9 @@ runs at tt, and R14 to R16 from a second reading of the changed plan.
      - The storage pair was 129.5 fF (9.24 um with the kit's perimeter
        term) while two benches retyped 9.18 um.
      - Medium
-     - 9.185 um from the area and perimeter terms (128.0 fF); the noise and
-       csa_loop benches instantiate decc_sw.
+     - 9.185 um from the area and perimeter terms (128.0 fF); the noise
+       bench instantiates decc_sw. The csa_loop bench retypes 9.185 um,
+       because an instance lost its operating point at ss_hot.
      - ``noise.in_af_rthz``, ``csa_loop.pm_deg``; design notes, entry 5.8.
    * - R12
      - The whole channel took about 3 h of CPU at tt, 500 s a period.

@@ -108,9 +108,16 @@ def settle():
     return lines
 
 
+LINEARITY_SIGNAL_FF = [-60, -60, -60, -30, 0, 30, 60]
+
+
 def linearity():
-    """Signal of -60, -30, 0, 30, 60 fF from period 2, changed at tick 4 while PH1A holds the inputs."""
-    return [steps("DCS", "DCS", [-60, -60, -60, -30, 0, 30, 60], 4)]
+    """Signal of -60, -30, 0, 30, 60 fF from period 2, changed at tick 4 while PH1A holds the inputs.
+
+    The phases are PWL sources on the tick grid, as in the other decks. Pulse
+    sources stopped the deck with "timestep too small" at a phase corner.
+    """
+    return normal_phases(len(LINEARITY_SIGNAL_FF)) + [steps("DCS", "DCS", LINEARITY_SIGNAL_FF, 4)]
 
 
 DECC_CODES = [0, 0, 0, 511, 512, 513, 1023, 512]

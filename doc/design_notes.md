@@ -167,13 +167,16 @@ table is given below.
 6. **Benches stopped with "timestep too small" at node avdd at a phase edge**
    (design note 3.6). The failure moved between edges as unrelated parts of
    the deck changed (L1 to L3), and it needs the sensor model's dC (L4).
-   vntol = 1e-5 runs the deck to the end (L5), where abstol and a rescaled
-   sensor model do not (L6). The likely cause is that Newton could not meet
-   the default vntol of 1 uV at a node near 0 V that carries the sensor's
-   injected current, such as PM while its driver holds it at VSS. This was
-   not traced node by node. Every deck now runs with vntol =
-   1e-5, which is 6 % of the Newton tolerance on a 1.65 V node at reltol =
-   1e-4.
+   vntol = 1e-5 runs the aid deck to the end (L5), where abstol and a
+   rescaled sensor model do not (L6), and every deck now runs with vntol =
+   1e-5, 6 % of the Newton tolerance on a 1.65 V node at reltol = 1e-4. The
+   transistor-level linearity deck still stopped at 32.25 us with vntol =
+   1e-5, and also with the sensor's dC at zero. Its phases came from pulse
+   sources, whose corners ngspice computes from the period, while every
+   other deck takes them from PWL sources on the tick grid. With PWL phases
+   the deck runs through 32.25 us. The failure was not traced node by node,
+   so the cause is taken as the breakpoints of the coinciding pulse corners
+   of PH2 and EXC, with the sensor model as a second, smaller one.
 7. **The PGA ran open loop from tick 15 to tick 17.** In PH1 the OTA is
    closed by its auto-zero switches, and Cf reached the output only on PH2,
    so for 500 ns each period the outputs ran toward a rail (the settle bench
@@ -214,6 +217,29 @@ table is given below.
    run then takes 224 s.
 8. **The storage halves were 129.5 fF.** They were sized from the area term
    alone (9.24 um), while two benches retyped 9.18 um (127.9 fF). The pair is
-   now 9.185 um from the area and perimeter terms (128.0 fF), and every bench
-   instantiates decc_sw.
+   now 9.185 um from the area and perimeter terms (128.0 fF), and the noise
+   bench instantiates decc_sw (the loop bench, entry 5.10).
+9. **The supply ramp stops at the slow corners and with mismatch.** In a
+   whole sign-off run the decc bench stopped with "timestep too small" at
+   node avdd between 2.8 and 4.35 us at ss_cold, ss_hot and five of its six
+   mismatch samples, and so did the settle and linearity benches at ss_cold.
+   That is where DVDD passes about 0.5 V and the level shifters' latches
+   decide, each swinging a bank of tree gates (entry 5.6). A maximum step of
+   20 ns cured the same failure in the ls_up bench, but it was not yet tried
+   on the DECC benches at those corners, so their rows stay pending.
+10. **The CSA loop bench lost its operating point at ss_hot** once it
+   instantiated decc_sw (entry 5.8). One NAND node of the switch logic sits
+   between two off switches in the reset phase. With rshunt = 1e12 (or
+   1e15) on every node the operating point held, but the phase margin of the
+   gain-code-0 cells at ff_hot read 59.4 deg (or -64.5 deg) against 86.8 deg
+   without it, so rshunt spoils this loop measurement. The bench now retypes
+   the pair at decc_sw's size (9.185 um), the one place where the value is
+   written twice.
 
+11. **The nulling dC misses the DECC at the MIM corners.** The decc and
+   settle benches null each code with the MEMS at -Ceq_nom(k), but the MIM
+   corner moves the storage pair by 10 % and the sensor model not at all. At
+   ff_hot code 1023 left the CSA at 224 mV (the decc bench allows 100 mV),
+   and the settle bench's gain-8 case drove the PGA 438 mV off its linear
+   transfer. Both benches need a nulling dC scaled by the corner's MIM
+   factor; until then those rows stay pending at ff_hot.
