@@ -10,9 +10,12 @@ that makes the CDS phases and runs the power-up trim search. Every analog
 device is an sg13_hv transistor or a kit passive at AVDD = 3.0 to 3.6 V over
 -40 to 85 C.
 
-This is the first cut: every block exists as a hand-written schematic and has
-its bench. Nothing is drawn yet, and several rows of the specification are not
-met or not yet shown; `signoff/pending` lists each of them with its reason.
+Every block exists as a hand-written schematic with its bench, and the DECC
+benches (decc, settle, linearity) now carry the transistor-level string and
+tree. Nothing is drawn yet. The whole channel with its logic runs to the end,
+but at about 90 min of CPU at tt it does not fit CI, so its rows are shown by
+`make sim` and stand in `signoff/pending` with the other rows not yet met or
+not yet built, each with its reason.
 
 ## 1. Block diagram
 
@@ -52,11 +55,15 @@ in Icarus through d_cosim (`tb/leycal_ctrl_cosim.sv`).
 
 ## 2. Results
 
-Every figure below comes from the schematic (no layout exists yet). The
-table is taken from the CI sign-off run of this design (`make check` on a clean
-clone, `signoff run signoff/leycal.toml`, spec/values.csv of that run), at the
-corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V,
-85 C). The logic and flow rows have no corner.
+Every figure below comes from the schematic (no layout exists yet). The table
+is taken from a whole sign-off run of this design (`.ci/run` on a clone of
+main at commit 3ebeaff, `signoff run signoff/leycal.toml`, its spec/values.csv
+and run logs), at the corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
+85 C) and ff_hot (3.6 V, 85 C). The CSA loop rows at ss_hot come from
+`signoff sim` of the csa_loop bench after its harness change, and the
+nonlinearity at tt from `signoff sim` of the linearity bench with PWL phases.
+A dash marks a run that stopped without a figure, for the reason given in
+`signoff/pending`. The logic and flow rows have no corner.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -65,7 +72,12 @@ corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V,
 | csa_cm_phase_margin | csa_loop.cm_pm_deg | >= 45 deg | 79.5 | 80.0 | 80.1 | 78.9 |
 | pga_phase_margin | pga_loop.pm_deg | >= 60 deg | 77.2 | 78.6 | 77.0 | 75.6 |
 | pga_cm_phase_margin | pga_loop.cm_pm_deg | >= 45 deg | 74.1 | 73.4 | 73.7 | 74.9 |
-| noise (estimate) | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.287 | 0.256 | 0.319 | 0.311 |
+| noise (estimate) | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.287 | 0.257 | 0.319 | 0.311 |
+| decc_step | decc.step_ff | 0.2 to 0.5 fF | 0.250 | - | - | - |
+| decc_range | decc.range_ff | >= 100 fF | 127.8 | - | - | - |
+| decc_dnl | decc.dnl_lsb | <= 0.5 LSB | 0.0003 | - | - | - |
+| csa_settling | settle.t_us | <= 4 us | 0.89 | - | 1.77 | - |
+| nonlinearity | linearity.nl_pct_fs | <= 0.2 % FS | LIN_TT | - | - | - |
 | logic_bench | logic.failures | 0 | 0 | | | |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | |
 | flow_setup | flow.setup_slack_ns, worst of slow and fast | >= 0 ns | 229.36 | | | |
@@ -73,19 +85,25 @@ corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V,
 | flow_route | flow.route_violations | 0 | 0 | | | |
 | flow_drc | flow.drc_errors | 0 | 0 | | | |
 
-The noise figure is an estimate from .noise folded with CDS plus every kT/C
-term and the reset leak, because ngspice has no periodic noise analysis and
-its devices are silent in transient. The rows of the DECC (step, range, DNL),
-nonlinearity, settling, trim residual, the whole-channel function and the
-analog current are not measured yet: every bench that holds the
-transistor-level DECC string and tree either stops with "timestep too small"
-or does not finish in its budget (section 5). They stand in `signoff/pending`
-with their reasons, as do the model and the drawn core.
+The decc figures at tt are read from every string node mapped to its code
+through the tree as the channel wires it, scaled by the charge measured at
+codes 0, 511, 512, 513 and 1023. Their fit residual is 0.091 step, the CSA
+gain 19.95 mV/fF, and no code is misrouted. The settling time is the later of
+two cases, gain 8 with 10 fF and gain 1 with 60 fF, at code 1023 with both
+far plates swinging, taken over the whole 8 us hold. At the read instant the
+error is 0.009 % at tt. The noise figure is an estimate from .noise folded
+with CDS plus every kT/C term and the reset leak, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+The whole channel (chain bench) and the trim search are not part of CI's run,
+because each needs 1.5 to 2.5 h of CPU (section 5). Their rows, the decc rows
+at the other corners and the mismatch samples, and the model and the drawn
+core stand in `signoff/pending`.
 
 The output noise density behind the noise figure is plotted below, before
 and after the CDS weight 4 sin^2(pi f T) with T = 3.75 us, from the noise bench
-of the CI run at tt. The plot is written by `scripts/plot_noise.py`, which needs
-matplotlib (not installed by `make setup`).
+of the first cut's CI run at tt. The plot is written by `scripts/plot_noise.py`,
+which needs matplotlib (not installed by `make setup`).
 
 ![Output noise density at gain code 31, tt, schematic](doc/noise_psd.png)
 
@@ -94,9 +112,10 @@ The project's own benches gave the figures below at tt (schematic), each from
 
 | bench | figure | value |
 |---|---|---|
-| comparator | cmp_delay_ns, cmp_errors at +-1 and +-20 mV | 1.36 ns, 0 |
-| comparator | offset sigma from six mismatch seeds (staircase sweep) | about 3.9 mV |
-| ls_up | ls_up_delay_ns (200 fF load), tt and ss_cold | 2.3, 2.8 ns |
+| comparator | cmp_delay_ns, cmp_errors at +-1 and +-20 mV (first cut) | 1.36 ns, 0 |
+| comparator | offset sigma from six mismatch seeds, staircase sweep (first cut) | about 3.9 mV |
+| ls_up | ls_up_delay_ns with the real D0 bank and 400 fF of wire, tt and ss_cold | 4.35, 5.31 ns |
+| ls_up | 10-90 % edge of D0, tt and ss_cold | 6.7, 7.7 ns |
 | logic | noisy_over_one_step_pct (2,000 seeded searches, 0.3 step rms noise, 0.125 step offset) | 0.30 % |
 | noise | gain_mv_per_ff at gain code 31 (known dC) | 159.0 mV/fF |
 
@@ -113,12 +132,15 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole channel at tt, printing its figures
     make check    # the tests and the whole sign-off, as CI runs them
 
-Note that `make sim` stops today at the chain bench's 10 min limit without a
-figure, because the whole-channel run with the transistor-level DECC needs
-hours (section 5). `make bench BENCH=settle CORNER=ss_hot` runs one bench at
-one corner, and
-`make logic-bench` runs the trim logic's self-checking bench. The Python
-packages come from `requirements.txt` (numpy, scipy, pytest).
+CI gives the chain and trim benches 2 min and 1 min, which they never meet, so
+that it fits its budget. `make sim`, `make bench` and `make trim-negative` run
+through `build/sim.toml`, a configuration written by the Makefile that
+includes `signoff/leycal.toml` and multiplies every time-out by `PATIENCE`
+(80 by default). `make sim` therefore takes about 90 min of CPU.
+`make bench BENCH=settle CORNER=ss_hot` runs one bench at one corner,
+`make trim-negative` runs the trim search at -20 fF, and `make logic-bench`
+runs the trim logic's self-checking bench. The Python packages come from
+`requirements.txt` (numpy, scipy, pytest).
 
 ## 4. Logic
 
@@ -145,37 +167,72 @@ rises 17 periods after reset.
 
 ## 5. Verification
 
-The run times below were measured on this machine (8 cores, one ngspice thread
-a run). The whole-channel figure is the one that decides what CI can show.
+The whole channel is budgeted in time points and Newton iterations, because
+seconds vary with the machine and its load. The counts below were measured at
+tt on this machine (8 cores, one ngspice thread a run). The ramp and hold come
+from the chain bench's own counters (`chain.ramp_*`, `chain.hold_*`, printed by
+every chain run), and the period from a run of the chain deck by hand with
+counters at every tick (design notes, section 4, run R1, made before the
+vntol and PGA changes of entries 4.6 and 4.7).
+
+| part of the chain | span | iterations / us | points / us | CPU |
+|---|---|---|---|---|
+| supply ramp, VEXC after AVDD | 0 to 12 us | 191 | 49 | 125 s |
+| reset hold, clock running | 12 to 20 us | 446 | 180 | 210 s |
+| search period 2 (run R1) | 8 us | 453 | 155 | about 290 s (3,624 iterations at the run's mean of 79 ms, eight runs on the machine) |
+
+A search period therefore costs about 3,700 iterations and 1,250 points,
+against the budget of 100 s a period. About 1,800 of those iterations come
+from the 64 clock edges (11 points an edge, forced by breakpoints), and the
+rest from the phase edges. The transistor-level DECC does not change these
+counts, which a measurement aid without it reproduces within 2 %; it only
+makes each iteration about 12 times dearer. The levers that were tried and
+what they gave are listed in the design notes (section 4). In short, xtrtol =
+7 saved a third of the iterations and is used, and a looser reltol, KLU and a
+digital clock each break the run. A clock that the analog solver does not
+see would leave about 1,900 iterations a period, 115 to 150 s at the measured
+60 to 80 ms an iteration. Reaching 100 s then also needs an iteration about a
+third cheaper, which KLU would give (2.6 ms of factorisation against 20 to
+24 ms) if it carried the tree. Neither is done yet, so the period budget
+stands in `signoff/pending`. The chain at ss_cold was started for its counts and had not
+reached the end of the ramp when this was written.
+
+A whole sign-off run (`.ci/run` on a clone of main at commit 3ebeaff, with up
+to three other ngspice runs on the machine) took 52.6 min of wall time. Its
+ngspice runs add up to about 330 core-minutes (the sum of each run's wall
+time, one thread each), plus 6.6 min of the flow on 4 cores. The
+DECC-carrying CDS periods of such a run are listed below.
+
+| bench | runs | periods a run | periods in the run |
+|---|---|---|---|
+| decc | 4 corners, 6 mismatch samples | 8 | 2 runs to the end (16); 8 runs stop in the supply ramp or early |
+| settle | 4 corners | 7 (5 with edges, 2 holds) | 3 runs to the end (21) |
+| linearity | 4 corners | 7 | up to 28 (the tt run takes about 35 min) |
+| chain | 4 corners | 21.5 | none, cut at 2 min |
+| trim | 6 mismatch samples | about 25 | none, cut at 1 min |
+
+Each bench's `minutes` is about twice its measured time at tt: decc 65
+(31 min measured alone), settle 45 (22 min), linearity 60. The chain (2 min)
+and trim (1 min) limits are kept short on purpose, so that CI fits its budget
+while their rows stay pending.
+
+The run times of the short benches are listed below.
 
 | run | what was measured | result |
 |---|---|---|
-| whole channel, transistor-level DECC | supply ramp, first 12 us | 700 s of CPU (58 s per us), 65 ms a Newton iteration |
-| whole channel, DECC string replaced by a four-resistor stand-in | full 172 us chain deck with the real logic | 15 min of CPU (5.2 s per us), 66,000 points, 195,000 iterations |
-| whole channel, transistor-level DECC | full 172 us, estimated from the two lines above | about 3.5 h of CPU (budget 10 min) |
-| linearity, transistor-level DECC | tt | stops with "timestep too small" at 32.25 us after about 15 min |
-| decc, transistor-level DECC | tt | stops with "timestep too small" at 44.5 us |
-| settle, transistor-level DECC | tt | not finished after 30 min (budget 3 min) |
 | bias | tt | about 5 s |
-| csa_loop | tt | 12 to 14 s |
-| pga_loop | tt | 18 s |
+| csa_loop | tt | 12 to 25 s |
+| pga_loop | tt | about 20 s |
 | noise | tt | about 10 s |
-| comparator | tt | 49 s |
-| ls_up | tt | 3.5 s |
+| comparator | tt | 49 s (first cut) |
+| ls_up, with the real D0 bank | tt and ss_cold | 194 s and 224 s of CPU, 3,733 and 4,143 iterations |
 | logic (make logic-bench) | 30 searches noise-free, 2,000 noisy | 9.6 s |
-| flow (bash flow/run_flow.sh) | synthesis to routed GDS, timing at slow and fast, DRC | about 4.6 min on 4 cores |
-| CI (.ci/run on a clean clone, 8 cores, empty HOME) | wall time, SIGNOFF OPEN | 1419 s |
+| flow (bash flow/run_flow.sh) | synthesis to routed GDS, timing at slow and fast, DRC | 6.6 min |
 
-The time goes into the DECC: its 3,072 devices make each Newton iteration 13
-times dearer, and each phase edge of the channel costs 170 to 290 time points
-at a median step of 25 ps. The benches that carry the DECC are held to the
-planned budgets (10 min for the whole channel, 3 min for a block bench), so
-they fail in CI and stand in `signoff/pending`. The failures and what was tried
-are recorded in `doc/design_notes.md`, and the plan's review findings with
-their coverage in `doc/design_review.rst`.
-
-The measurement code (`leycal/`) is tested by `pytest` on synthetic signals
-with known answers, and two planted faults are `[[fault]]` entries of the
-sign-off: a start-up device whose gate is tied to its source (the bias start-up
-row fails), and an inverted final retest in the trim logic (the logic bench
-fails). Test inputs that the project writes are in `tests/cases/`.
+The failures met and what was tried are recorded in `doc/design_notes.md`,
+and the review findings with their coverage in `doc/design_review.rst`. The
+measurement code (`leycal/`) is tested by `pytest` on synthetic signals with
+known answers, and two planted faults are `[[fault]]` entries of the
+sign-off: a start-up device whose gate is tied to its source (the bias
+start-up row fails), and an inverted final retest in the trim logic (the
+logic bench fails). Test inputs that the project writes are in `tests/cases/`.

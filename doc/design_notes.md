@@ -224,9 +224,11 @@ table is given below.
    node avdd between 2.8 and 4.35 us at ss_cold, ss_hot and five of its six
    mismatch samples, and so did the settle and linearity benches at ss_cold.
    That is where DVDD passes about 0.5 V and the level shifters' latches
-   decide, each swinging a bank of tree gates (entry 5.6). A maximum step of
-   20 ns cured the same failure in the ls_up bench, but it was not yet tried
-   on the DECC benches at those corners, so their rows stay pending.
+   decide, each swinging a bank of tree gates (entry 5.6), and where the
+   bias cell starts. A maximum step of 20 ns cured a failure there in the
+   ls_up bench, but the decc deck with a 20 ns maximum step still stopped at
+   3.71 us at ss_cold and at 4.67 us in mismatch sample 1. The cause is not
+   found, and those rows stay pending.
 10. **The CSA loop bench lost its operating point at ss_hot** once it
    instantiated decc_sw (entry 5.8). One NAND node of the switch logic sits
    between two off switches in the reset phase. With rshunt = 1e12 (or
