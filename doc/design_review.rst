@@ -184,9 +184,9 @@ runs at tt, and R14 to R16 from a second reading of the changed plan.
        period.
      - High
      - A period is budgeted at 100 s and its counts are recorded in every
-       chain run. The measured period is about 3,700 iterations, 220 to
-       300 s, so the budget is not met and the chain and trim benches stay
-       pending in CI.
+       chain run. The measured period is about 7,500 iterations, 700 s on a
+       loaded machine, so the budget is not met and the chain and trim
+       benches stay pending in CI.
      - ``chain.period_iter``; CI core-minutes in the README.
    * - C5
      - The PGA ran open loop from tick 15 to tick 17, because Cf reached the

@@ -11,11 +11,12 @@ device is an sg13_hv transistor or a kit passive at AVDD = 3.0 to 3.6 V over
 -40 to 85 C.
 
 Every block exists as a hand-written schematic with its bench, and the DECC
-benches (decc, settle, linearity) now carry the transistor-level string and
-tree. Nothing is drawn yet. The whole channel with its logic runs to the end,
-but at about 90 min of CPU at tt it does not fit CI, so its rows are shown by
-`make sim` and stand in `signoff/pending` with the other rows not yet met or
-not yet built, each with its reason.
+benches (decc, settle, linearity) carry the transistor-level string and tree.
+At tt the decc and settle benches meet their rows. Nothing is drawn yet. The
+whole channel with its logic costs hours of CPU at tt, which CI cannot give
+it, and it stops in the supply ramp at ss_cold, so its rows stand in
+`signoff/pending` with the other rows not yet met or not yet built, each with
+its reason.
 
 ## 1. Block diagram
 
@@ -136,7 +137,7 @@ CI gives the chain and trim benches 2 min and 1 min, which they never meet, so
 that it fits its budget. `make sim`, `make bench` and `make trim-negative` run
 through `build/sim.toml`, a configuration written by the Makefile that
 includes `signoff/leycal.toml` and multiplies every time-out by `PATIENCE`
-(80 by default). `make sim` therefore takes about 90 min of CPU.
+(80 by default). `make sim` therefore runs for hours (section 5).
 `make bench BENCH=settle CORNER=ss_hot` runs one bench at one corner,
 `make trim-negative` runs the trim search at -20 fF, and `make logic-bench`
 runs the trim logic's self-checking bench. The Python packages come from
@@ -169,33 +170,37 @@ rises 17 periods after reset.
 
 The whole channel is budgeted in time points and Newton iterations, because
 seconds vary with the machine and its load. The counts below were measured at
-tt on this machine (8 cores, one ngspice thread a run). The ramp and hold come
-from the chain bench's own counters (`chain.ramp_*`, `chain.hold_*`, printed by
-every chain run), and the period from a run of the chain deck by hand with
-counters at every tick (design notes, section 4, run R1, made before the
-vntol and PGA changes of entries 4.6 and 4.7).
+tt on this machine (8 cores, one ngspice thread a run, five to ten runs on the
+machine at once). They come from the chain bench's own counters
+(`chain.ramp_*`, `chain.hold_*`, `chain.period_*`, printed by every chain
+run), in a `signoff sim` run of the chain at tt that was stopped after
+period 6.
 
-| part of the chain | span | iterations / us | points / us | CPU |
-|---|---|---|---|---|
-| supply ramp, VEXC after AVDD | 0 to 12 us | 191 | 49 | 125 s |
-| reset hold, clock running | 12 to 20 us | 446 | 180 | 210 s |
-| search period 2 (run R1) | 8 us | 453 | 155 | about 290 s (3,624 iterations at the run's mean of 79 ms, eight runs on the machine) |
+| part of the chain | span | iterations | points | iterations / us | points / us | CPU |
+|---|---|---|---|---|---|---|
+| supply ramp, VEXC after AVDD | 0 to 12 us | 2,294 | 585 | 191 | 49 | 125 s |
+| reset hold, clock running | 12 to 20 us | 3,568 | 1,436 | 446 | 180 | 210 s |
+| search periods 0 to 5 | 48 us | 44,640 | 15,278 | 930 | 318 | 4,250 s |
+| search period 6 | 8 us | 7,659 | 2,615 | 957 | 327 | 736 s |
 
-A search period therefore costs about 3,700 iterations and 1,250 points,
-against the budget of 100 s a period. About 1,800 of those iterations come
-from the 64 clock edges (11 points an edge, forced by breakpoints), and the
-rest from the phase edges. The transistor-level DECC does not change these
-counts, which a measurement aid without it reproduces within 2 %; it only
+A search period therefore costs about 7,500 iterations and 2,600 points,
+700 s of CPU at about 95 ms an iteration on the loaded machine, against the
+budget of 100 s. The whole chain would take about 160,000 iterations, four
+to six hours of CPU, and its run at ss_cold stops in the supply ramp at
+6.4 us. A run with a stop at every tick (design notes, section 4, R1) counted
+3,600 iterations in periods 2 and 3, and a measurement aid without the DECC
+gives the same counts as the transistor-level DECC under the same counters.
+With those counters about half of a period is the 64 clock edges (11 points
+an edge, forced by breakpoints). The DECC does not change the counts; it
 makes each iteration about 12 times dearer. The levers that were tried and
 what they gave are listed in the design notes (section 4). In short, xtrtol =
 7 saved a third of the iterations and is used, and a looser reltol, KLU and a
 digital clock each break the run. A clock that the analog solver does not
-see would leave about 1,900 iterations a period, 115 to 150 s at the measured
-60 to 80 ms an iteration. Reaching 100 s then also needs an iteration about a
-third cheaper, which KLU would give (2.6 ms of factorisation against 20 to
-24 ms) if it carried the tree. Neither is done yet, so the period budget
-stands in `signoff/pending`. The chain at ss_cold was started for its counts and had not
-reached the end of the ramp when this was written.
+see would remove about half of the iterations, and KLU would make each
+iteration about a third cheaper (2.6 ms of factorisation against 20 to 24 ms)
+if it carried the tree. Even both together leave a period near 240 s, so the
+period budget also needs fewer equations in the DECC or fewer periods in a
+search, and it stands in `signoff/pending`.
 
 A whole sign-off run (`.ci/run` on a clone of main at commit 3ebeaff, with up
 to three other ngspice runs on the machine) took 52.6 min of wall time. Its

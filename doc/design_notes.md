@@ -141,8 +141,9 @@ table is given below.
    The aid predicts the transistor-level counts within 2 % (M3 against R1),
    so the DECC sets only the cost of an iteration. Larger values stop the
    supply ramp (M10).
-2. **Half of a search period is the clock.** With xtrtol = 7 a tick without
-   a phase edge costs 56 iterations and 22.5 points (M3). Each clock edge
+2. **Half of a search period is the clock.** With xtrtol = 7 and a stop at
+   every tick (see entry 8), a tick without a phase edge costs 56 iterations
+   and 22.5 points (M3). Each clock edge
    takes about 11 points, because the pulse's corners and the bridge's event
    each force a breakpoint, after which ngspice restarts at first order with
    a tenth of the last step. The 32 ticks of a period therefore cost about
@@ -184,6 +185,17 @@ table is given below.
    output switches now close on PH1B, when the reference is taken, so the
    PGA stays in feedback. The loop benches see the same two states as
    before.
+
+8. **The chain's own counters read twice the per-tick counts.** The
+   committed chain deck counts about 7,000 iterations in periods 0 and 1 and
+   7,440 on average over periods 0 to 5 (7,659 in period 6), in a `signoff
+   sim` run and in a copy that stops every 2 us. Run R1, which stopped at
+   every tick, counted 7,100 a period over periods 0 and 1 but 3,624 and
+   3,772 in periods 2 and 3, and a copy of the deck as it stood before the
+   vntol and PGA changes counted 6,500 in period 0 with and without vntol.
+   So neither change raised the cost, and the per-tick counts of section 4
+   are a lower bound of a continuous run. The cause of the difference was
+   not found. The README and the pending list quote the bench's own counts.
 
 ## 5. DECC, settle and level-shifter benches
 
