@@ -97,7 +97,7 @@ with CDS plus every kT/C term and the reset leak, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
 The whole channel (chain bench) and the trim search are not part of CI's run,
-because each needs 1.5 to 2.5 h of CPU (section 5). Their rows, the decc rows
+because each needs hours of CPU (section 5). Their rows, the decc rows
 at the other corners and the mismatch samples, and the model and the drawn
 core stand in `signoff/pending`.
 
@@ -216,10 +216,12 @@ DECC-carrying CDS periods of such a run are listed below.
 | chain | 4 corners | 21.5 | none, cut at 2 min |
 | trim | 6 mismatch samples | about 25 | none, cut at 1 min |
 
-Each bench's `minutes` is about twice its measured time at tt: decc 65
-(31 min measured alone), settle 45 (22 min), linearity 60. The chain (2 min)
-and trim (1 min) limits are kept short on purpose, so that CI fits its budget
-while their rows stay pending.
+Each DECC bench's `minutes` is about twice its time measured alone at tt and
+above its time under CI's load: decc 90 (31 min alone, 47 to 53 min in a
+whole run), settle 60 (22 and 33 min), linearity 120 (its tt run had not
+finished after 60 min on a loaded machine). The chain (2 min) and trim (1 min) limits are kept short on purpose,
+so that CI fits its budget while their rows stay pending. On a 2-core machine
+the same CI would need about three hours, beyond its 120-minute limit.
 
 The run times of the short benches are listed below.
 
