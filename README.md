@@ -12,7 +12,7 @@ device is an sg13_hv transistor or a kit passive at AVDD = 3.0 to 3.6 V over
 
 Every block exists as a hand-written schematic with its bench, and the DECC
 benches (decc, settle, linearity) carry the transistor-level string and tree.
-At tt the decc and settle benches meet their rows. Nothing is drawn yet. The
+At tt the decc, settle and linearity benches meet their rows. Nothing is drawn yet. The
 whole channel with its logic costs hours of CPU at tt, which CI cannot give
 it, and it stops in the supply ramp at ss_cold, so its rows stand in
 `signoff/pending` with the other rows not yet met or not yet built, each with
@@ -58,13 +58,11 @@ in Icarus through d_cosim (`tb/leycal_ctrl_cosim.sv`).
 
 Every figure below comes from the schematic (no layout exists yet). The table
 is taken from a whole sign-off run of this design (`.ci/run` on a clone of
-main at commit 3ebeaff, `signoff run signoff/leycal.toml`, its spec/values.csv
-and run logs), at the corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V,
-85 C) and ff_hot (3.6 V, 85 C). The CSA loop rows at ss_hot come from
-`signoff sim` of the csa_loop bench after its harness change, and the
-nonlinearity at tt from `signoff sim` of the linearity bench with PWL phases.
-A dash marks a run that stopped without a figure, for the reason given in
-`signoff/pending`. The logic and flow rows have no corner.
+main at commit b05f735, `signoff run signoff/leycal.toml`, its spec/values.csv
+and the post-processing logs of its runs), at the corners tt, ss_cold (3.0 V,
+-40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The run ended
+SIGNOFF OPEN. A dash marks a run that stopped without a figure, for the
+reason given in `signoff/pending`. The logic and flow rows have no corner.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -78,7 +76,7 @@ A dash marks a run that stopped without a figure, for the reason given in
 | decc_range | decc.range_ff | >= 100 fF | 127.8 | - | - | - |
 | decc_dnl | decc.dnl_lsb | <= 0.5 LSB | 0.0003 | - | - | - |
 | csa_settling | settle.t_us | <= 4 us | 0.89 | - | 1.77 | - |
-| nonlinearity | linearity.nl_pct_fs | <= 0.2 % FS | LIN_TT | - | - | - |
+| nonlinearity | linearity.nl_pct_fs | <= 0.2 % FS | 0.043 | - | 0.067 | 0.055 |
 | logic_bench | logic.failures | 0 | 0 | | | |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | |
 | flow_setup | flow.setup_slack_ns, worst of slow and fast | >= 0 ns | 229.36 | | | |
@@ -88,7 +86,7 @@ A dash marks a run that stopped without a figure, for the reason given in
 
 The decc figures at tt are read from every string node mapped to its code
 through the tree as the channel wires it, scaled by the charge measured at
-codes 0, 511, 512, 513 and 1023. Their fit residual is 0.091 step, the CSA
+codes 0, 511, 512, 513 and 1023. Their fit residual is 0.093 step, the CSA
 gain 19.95 mV/fF, and no code is misrouted. The settling time is the later of
 two cases, gain 8 with 10 fF and gain 1 with 60 fF, at code 1023 with both
 far plates swinging, taken over the whole 8 us hold. At the read instant the
@@ -202,24 +200,25 @@ if it carried the tree. Even both together leave a period near 240 s, so the
 period budget also needs fewer equations in the DECC or fewer periods in a
 search, and it stands in `signoff/pending`.
 
-A whole sign-off run (`.ci/run` on a clone of main at commit 3ebeaff, with up
-to three other ngspice runs on the machine) took 52.6 min of wall time. Its
-ngspice runs add up to about 330 core-minutes (the sum of each run's wall
-time, one thread each), plus 6.6 min of the flow on 4 cores. The
+A whole sign-off run (`.ci/run` on a clone of main at commit b05f735, with one
+to three other ngspice runs on the machine) took 3,839 s of wall time and
+ended SIGNOFF OPEN. Its ngspice runs add up to about 455 core-minutes (the
+sum of each run's wall time, one thread each), plus 4.9 min of the flow on 4
+cores. The
 DECC-carrying CDS periods of such a run are listed below.
 
 | bench | runs | periods a run | periods in the run |
 |---|---|---|---|
-| decc | 4 corners, 6 mismatch samples | 8 | 2 runs to the end (16); 8 runs stop in the supply ramp or early |
+| decc | 4 corners, 6 mismatch samples | 8 | 2 runs to the end (16); one stops in period 4, seven in the supply ramp |
 | settle | 4 corners | 7 (5 with edges, 2 holds) | 3 runs to the end (21) |
-| linearity | 4 corners | 7 | up to 28 (the tt run takes about 35 min) |
+| linearity | 4 corners | 7 | 3 runs to the end (21); ss_cold stops in the supply ramp |
 | chain | 4 corners | 21.5 | none, cut at 2 min |
 | trim | 6 mismatch samples | about 25 | none, cut at 1 min |
 
 Each DECC bench's `minutes` is about twice its time measured alone at tt and
-above its time under CI's load: decc 90 (31 min alone, 47 to 53 min in a
-whole run), settle 60 (22 and 33 min), linearity 120 (its tt run had not
-finished after 60 min on a loaded machine). The chain (2 min) and trim (1 min) limits are kept short on purpose,
+above its time under CI's load: decc 90 (31 min alone, 53 to 55 min in a
+whole run), settle 60 (22 min alone, 30 to 36 min), linearity 120 (51 to
+54 min in a whole run). The chain (2 min) and trim (1 min) limits are kept short on purpose,
 so that CI fits its budget while their rows stay pending. On a 2-core machine
 the same CI would need about three hours, beyond its 120-minute limit.
 

@@ -175,7 +175,8 @@ table is given below.
    1e-5, and also with the sensor's dC at zero. Its phases came from pulse
    sources, whose corners ngspice computes from the period, while every
    other deck takes them from PWL sources on the tick grid. With PWL phases
-   the deck runs through 32.25 us. The failure was not traced node by node,
+   the deck runs to the end at tt, ss_hot and ff_hot (0.043, 0.067 and
+   0.055 % FS in a whole sign-off run). The failure was not traced node by node,
    so the cause is taken as the breakpoints of the coinciding pulse corners
    of PH2 and EXC, with the sensor model as a second, smaller one.
 7. **The PGA ran open loop from tick 15 to tick 17.** In PH1 the OTA is
