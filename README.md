@@ -204,8 +204,7 @@ A whole sign-off run (`.ci/run` on a clone of main at commit b05f735, with one
 to three other ngspice runs on the machine) took 3,839 s of wall time and
 ended SIGNOFF OPEN. Its ngspice runs add up to about 455 core-minutes (the
 sum of each run's wall time, one thread each), plus 4.9 min of the flow on 4
-cores. The
-DECC-carrying CDS periods of such a run are listed below.
+cores. The DECC-carrying CDS periods of such a run are listed below.
 
 | bench | runs | periods a run | periods in the run |
 |---|---|---|---|
