@@ -152,12 +152,13 @@ runs at tt, and R14 to R16 from a second reading of the changed plan.
      - The whole channel took about 3 h of CPU at tt, 500 s a period.
      - High
      - The chain restores ngspice's trtol of 7 that XSPICE lowers to 1,
-       starts its clock once the supplies are up, ramps VEXC after AVDD, and
-       prints its own counts. KLU, a looser reltol and a digital clock were
-       tried and fail (design notes, section 4). The period budget is not
-       reached.
+       ramps VEXC after AVDD and prints its own counts. Its clock is a
+       d_source whose rising edges a zero source marks, the supply ramp is
+       marked every 50 ns, and it runs at reltol = 1e-3, which reproduces a
+       run at 1e-4. KLU does not carry the string (design notes, sections 4
+       and 6).
      - ``chain.period_iter``, ``chain.period_points``,
-       ``chain.period_cpu_s``; listed in ``signoff/pending``.
+       ``chain.period_cpu_s``; design notes, section 6 (runs S17 and S20).
    * - R13
      - CI searched twelve times in the trim bench (+20 and -20 fF at six
        mismatch samples).
@@ -184,9 +185,9 @@ runs at tt, and R14 to R16 from a second reading of the changed plan.
        period.
      - High
      - A period is budgeted at 100 s and its counts are recorded in every
-       chain run. The measured period is about 7,500 iterations, 700 s on a
-       loaded machine, so the budget is not met and the chain and trim
-       benches stay pending in CI.
+       chain run. A search period now takes about 2,600 iterations and
+       96 s at tt with six other runs on the machine, and the chain runs in
+       CI at every corner. The trim bench's six samples stay out of CI.
      - ``chain.period_iter``; CI core-minutes in the README.
    * - C5
      - The PGA ran open loop from tick 15 to tick 17, because Cf reached the

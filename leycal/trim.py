@@ -46,6 +46,7 @@ def search_deck(mismatch_ff, folder):
 .param cmis = {mismatch_ff:g}f
 {body}
 .control
+set xtrtol=7
 save {bits} v(lg_srch) v(dvdd)
 tran 10n {SEARCH_END * 1e6:.3f}u 0 100n
 set wr_vecnames

@@ -32,21 +32,24 @@ def logical_lines(text):
     return lines
 
 
-def value(word):
-    """A PWL value or time: a number with an optional u, or a {expression} of dvdd."""
+def value(word, mim_factor=1.0):
+    """A PWL value or time: a number with an optional u, or a {expression} of dvdd or mim_factor."""
     if word.startswith("{"):
         match = re.fullmatch(r"\{(?:(\d+)\*)?dvdd\}", word)
+        if match:
+            return int(match[1] or 1) * DVDD
+        match = re.fullmatch(r"\{(-?[\d.]+)\*mim_factor\}", word)
         assert match, word
-        return int(match[1] or 1) * DVDD
+        return float(match[1]) * mim_factor
     return float(word[:-1]) * 1e-6 if word.endswith("u") else float(word)
 
 
-def pwl(name, text):
+def pwl(name, text, mim_factor=1.0):
     """(time, level) points of the source called name."""
     for line in logical_lines(text):
         if line.split()[:1] == [name]:
             words = re.search(r"pwl\((.*)\)", line)[1].split()
-            return [(value(words[index]), value(words[index + 1])) for index in range(0, len(words), 2)]
+            return [(value(words[index]), value(words[index + 1], mim_factor)) for index in range(0, len(words), 2)]
     raise AssertionError(f"no source {name}")
 
 
@@ -85,6 +88,17 @@ def test_each_measured_code_is_nulled(deck, code):
         at = post.period_time(period, tick)
         assert code_at(deck, at) == code
         assert level(pwl("VDCS", deck), at) == pytest.approx(-0.25 * (512 - code))
+
+
+@pytest.mark.parametrize("mim_factor", [0.9, 1.1])
+def test_nulling_follows_the_mim_corner_and_the_gain_signal_does_not(deck, mim_factor):
+    for code in (0, 1023):
+        at = post.period_time(post.DECC_PERIODS[code], post.DECC_READ_TICK)
+        assert level(pwl("VDCS", deck, mim_factor), at) == pytest.approx(-0.25 * (512 - code) * mim_factor)
+    at = post.period_time(post.DECC_GAIN_PERIOD, post.DECC_READ_TICK)
+    reference = post.period_time(post.DECC_PERIODS[512], post.DECC_READ_TICK)
+    added = level(pwl("VDCS", deck, mim_factor), at) - level(pwl("VDCS", deck, mim_factor), reference)
+    assert added == pytest.approx(4.0)
 
 
 def test_gain_period_adds_capacitance_at_mid_scale(deck):

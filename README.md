@@ -131,11 +131,12 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole channel at tt, printing its figures
     make check    # the tests and the whole sign-off, as CI runs them
 
-CI gives the chain and trim benches 2 min and 1 min, which they never meet, so
-that it fits its budget. `make sim`, `make bench` and `make trim-negative` run
-through `build/sim.toml`, a configuration written by the Makefile that
-includes `signoff/leycal.toml` and multiplies every time-out by `PATIENCE`
-(80 by default). `make sim` therefore runs for hours (section 5).
+CI runs the whole channel (chain bench) at every corner, about 35 min of CPU
+each, and gives the trim bench 1 min, which its six whole-channel searches
+never meet. `make sim`, `make bench` and `make trim-negative` run through
+`build/sim.toml`, a configuration written by the Makefile that includes
+`signoff/leycal.toml` and multiplies every time-out by `PATIENCE` (80 by
+default), so `make bench BENCH=trim` runs the search to the end.
 `make bench BENCH=settle CORNER=ss_hot` runs one bench at one corner,
 `make trim-negative` runs the trim search at -20 fF, and `make logic-bench`
 runs the trim logic's self-checking bench. The Python packages come from

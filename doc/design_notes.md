@@ -2,7 +2,8 @@
 
 Each entry is a failure met while building the channel, with its cause and
 the fix that was made. Sections 1 to 3 come from the first cut, sections 4 and
-5 from the repairs that followed its review. Figures are schematic, typical
+5 from the repairs that followed its review, and section 6 from the run-time
+work that brought the whole channel into CI. Figures are schematic, typical
 corner, unless stated.
 
 ## 1. Blocks
@@ -256,5 +257,99 @@ table is given below.
    corner moves the storage pair by 10 % and the sensor model not at all. At
    ff_hot code 1023 left the CSA at 224 mV (the decc bench allows 100 mV),
    and the settle bench's gain-8 case drove the PGA 438 mV off its linear
-   transfer. Both benches need a nulling dC scaled by the corner's MIM
-   factor; until then those rows stay pending at ff_hot.
+   transfer. Both benches now scale the nulling dC by `mim_factor`, the
+   kit's area factor of the corner (`cap_carea` over 1.5 fF/um^2), and the
+   gain signal of the decc bench stays unscaled.
+12. **The supply-ramp stops of entry 5.9 came from the level shifters'
+   power-up state.** Until DVDD passes the NMOS threshold no pull-down of an
+   ls_up latch conducts, and the latch was left to leakage. Saved waveforms
+   (chain deck, tt) showed six latches with X and XB both at AVDD/2 from 1
+   to 3.3 us, crossing at 3.1 to 3.2 us, where a reltol = 1e-3 run stopped.
+   At ss_cold they settled with X high and XB near mid-rail, so D9 to D0 and
+   their complements sat between the rails (0.02 to 0.97 V at AVDD = 1.1 V)
+   and the tree nodes floated up to 0.36 V. With `set ngdebug` the failing
+   step shows a NaN Newton solution, and ngspice then names the first node
+   it checks (avdd, or vexc once AVDD is driven directly), so the node in
+   the message is not the cause. 1 nF on each supply pin changed nothing.
+   XMP1 of the latch now has half the strength of XMP2 (l = 2 um), so every
+   shifter powers up as for a low input (Y low, YB high) at any ramp rate.
+   The ls_up delay at ss_cold rises from 5.31 to 6.15 ns, against its 50 ns
+   limit. A capacitive preset (2.4 fF from X to VSS and from XB to AVDD) also
+   ran the decc bench through the ramp at ss_cold, but it acts only while
+   AVDD ramps, and a 6.3 fF pair stopped the decc bench at tt at a code edge.
+
+## 6. Run time, third pass
+
+The runs below were made at tt by hand from the chain deck that `signoff sim`
+writes, with the counters of the kit notes, except S17 to S20, which are
+whole `signoff sim` runs of the chain bench. S1 to S16 carry the analog clock
+or the deck of their row, and none of them is a bench. Six to eight ngspice
+runs shared the machine, so the seconds are loaded figures. The run table is
+given below.
+
+| run | deck | settings | result |
+|---|---|---|---|
+| S1 | chain at aad1896 | analog clock, reltol 1e-4 | hold 12 to 20 us: 3,577 iterations; periods 0 and 1: 6,831 and 7,266 iterations |
+| S2 | as S1 | a stop at every tick | idle tick 114 iterations and 45 points; a tick with a phase edge 370 to 616 more |
+| S3 | d_source clock | no edge marks | hold 245 iterations; Icarus reports time reversal at 24.252 us, stop at 24.253 us |
+| S4 | as S3 | a stop at every tick | idle tick 10 iterations and 5 points; edges as in S2 |
+| S5 | clock inside the cosimulated module | output delay 1 ns | time reversal at 24.252 and 28.252 us, stop at 28.253 us |
+| S6 | as S5 | output delay 100 ns | stop at 20.253 us, the first output edge |
+| S7 | as S3 | a zero source marking every clock edge | no reversal; periods 0 and 1: 4,104 and 4,591 iterations |
+| S8 | chain at aad1896 | reltol 1e-3, 10 ns maximum step, latches saved | six ls_up latches at X = XB = AVDD/2 from 1 to 3.3 us, crossing at 3.1 to 3.2 us |
+| S9 | as S8 | 100 ns maximum step | stop at 3.19 us |
+| S10 | as S9 | latch of entry 5.12 | passes 3.19 us, stops at 4.35 us (bias start-up) |
+| S11 | as S10 | decoupled bias lines, 21.6 pF on AVDD and 2.4 pF on DVDD, or both | stop at 4.35 to 4.41 us |
+| S12 | as S10, DECC removed | trap, itl4 60, gmin, abstol, chgtol, or 1 Gohm on the CMFB nodes | stop at 3.10 to 4.46 us |
+| S13 | as S12 | maxord 1, rshunt 1e9, or 1 Gohm on the pga_sw, csa_fb or bias nodes | runs through the ramp |
+| S14 | as S10 | maxord 1 at reltol 1e-3 or 3e-4 | stop at 3.38 us; at 3e-4 period 0 costs 10,225 iterations |
+| S15 | as S7 | xtrtol 14 or 20, or reltol 2e-4 | stop at 3.41, 2.78 and 4.31 us |
+| S16 | as S7 | KLU | no progress past 50 ns; without the DECC the ramp takes 2,082 iterations; with only the PMOS half it stops at 1 ns at an internal node of string unit 1011 |
+| S17 | chain bench | reltol 1e-4, d_source clock, every clock edge marked | to the end: 95,292 iterations, 29,579 points, 4,129 s; 4,745 to 5,132 iterations a period; residual 0.0037 fF, 164.26 uA, code 592 |
+| S18 | as S17, ramp marked every 25 or 50 ns | reltol 1e-3 | ramp 4,985 or 2,862 iterations; periods 0 to 2 at 2,418 to 2,612 iterations |
+| S19 | as S17, a stop at every tick of period 2 | reltol 1e-4 | idle tick 38 iterations and 19 points; ticks with edges 392 to 721 |
+| S20 | chain bench as committed | reltol 1e-3, rising edges marked, ramp marked every 50 ns | every corner to the end (section 6 table below) |
+
+1. **The analog clock was half of a period.** Each clock edge cost 57
+   iterations (S2), 3,650 a period. A d_source clock costs 10 iterations a
+   tick (S4), but Icarus ran ahead of the circuit at the first phase edge
+   (S3). The cosimulation runs Icarus when a step is accepted, and when an
+   accepted step spans an edge at which the logic's outputs change, d_cosim
+   cuts the step back to the edge after Icarus has already passed it. A
+   clock inside the cosimulated module fails the same way (S5, S6). A zero
+   PWL source (VBRK) now puts a time point on every rising clock edge, the
+   only edge the logic acts on, and no run has reported a reversal since
+   (S7, S17, S20). The marks cost 28 iterations a tick (S19).
+2. **A looser tolerance failed in the supply ramp, not in the periods.**
+   With 100 ns steps the level shifters' latches (S8, entry 5.12) and then
+   the bias start-up (S10) fell inside one accepted step, and no smaller step
+   converged from the state accepted there. The stop moved or vanished with
+   unrelated changes (S12, S13), as expected of a Newton solution that turns
+   to NaN, so none of those changes is a fix. VRMP, a zero source in
+   `tb/channel.sp`, marks the supply ramp every 50 ns, and the ramp then runs
+   at reltol = 1e-3 at every corner (S18, S20) for about 700 more
+   iterations. Backward Euler (maxord 1) also ran the ramp, at twice the cost
+   of a period (S14).
+3. **reltol = 1e-3 reproduces the chain at 1e-4.** S20 at tt against S17
+   gives the same code in all 19 periods, PGA outputs within 0.04 mV at every
+   read from period 4 on (within 4.4 mV of about 3 V in periods 0 to 3), a
+   residual of 0.0038 against 0.0037 fF and 164.26 uA in both. The chain and
+   the trim search run at 1e-3. The decc, settle and linearity benches keep
+   1e-4, because their rows are read to 0.1 % or finer.
+4. **KLU does not carry the string.** With the DECC halves alone (S16) KLU
+   stops at an internal branch node of an rppd unit's r3_cmc model, so the
+   string, not the tree, is the trouble. Every deck stays on SPARSE.
+5. **The period is now the level shifters.** In S19 a tick with a phase edge
+   puts most of its points 4 to 8 ns after the clock edge, where the shifters
+   switch, at steps of about 40 ps. Fewer shifter events a period, or
+   shifters whose edges need fewer points, are the remaining levers.
+
+The costs of S20 are listed below. The search period is period 6 (68 to
+76 us), counted by the bench itself.
+
+| corner | ramp | reset hold | search period | whole chain | residual | analog current |
+|---|---|---|---|---|---|---|
+| tt | 2,862 iterations, 1,115 points, 144 s | 365 iterations, 175 points | 2,586 iterations, 717 points, 96 s | 50,875 iterations, 14,307 points, 1,937 s | 0.0038 fF | 164.3 uA |
+| ss_cold | 3,024 iterations | 378 iterations | 2,604 iterations, 710 points, 106 s | 48,734 iterations, 13,902 points, 1,917 s | 0.044 fF | 126.1 uA |
+| ss_hot | 2,901 iterations | 372 iterations | 2,379 iterations, 680 points, 82 s | 45,871 iterations, 13,473 points, 1,715 s | 0.036 fF | 160.0 uA |
+| ff_hot | 2,803 iterations | 359 iterations | 2,652 iterations, 735 points, 108 s | 50,969 iterations, 14,457 points, 2,017 s | 0.016 fF | 216.0 uA |
