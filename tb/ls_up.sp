@@ -72,9 +72,9 @@ XCPM       pm 0 cap_cmim w=57.7u l=57.7u
 .control
 save v(a) v(d0) v(d0b) v(b) v(z) v(pm) v(avdd) v(dvdd) v(vexc)
 
-* Steps stay below 20 ns. With 100 ns steps the run stops with "timestep too
-* small" at 4.5 us, where the shifter's latch settles in the supply ramp and
-* swings the whole D0 bank.
+* Steps stay below 20 ns. With 100 ns steps the run stopped with "timestep too
+* small" at 4.5 us, where the shifter's latch settled in the supply ramp and
+* swung the whole D0 bank, before the latch had its power-up state.
 tran 1n 14u 11u 20n
 rusage time traniter tranpoints
 

@@ -131,12 +131,13 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole channel at tt, printing its figures
     make check    # the tests and the whole sign-off, as CI runs them
 
-CI runs the whole channel (chain bench) at every corner, about 35 min of CPU
-each, and gives the trim bench 1 min, which its six whole-channel searches
-never meet. `make sim`, `make bench` and `make trim-negative` run through
-`build/sim.toml`, a configuration written by the Makefile that includes
-`signoff/leycal.toml` and multiplies every time-out by `PATIENCE` (80 by
-default), so `make bench BENCH=trim` runs the search to the end.
+The whole channel (chain bench) runs to the end at every corner in about
+35 min of CPU, but CI gives it 2 min and the trim bench 1 min, so that CI
+keeps within its budget (section 5). `make sim`, `make bench` and
+`make trim-negative` run through `build/sim.toml`, a configuration written by
+the Makefile that includes `signoff/leycal.toml` and multiplies every time-out
+by `PATIENCE` (80 by default), so they run the chain and the trim search to
+the end.
 `make bench BENCH=settle CORNER=ss_hot` runs one bench at one corner,
 `make trim-negative` runs the trim search at -20 fF, and `make logic-bench`
 runs the trim logic's self-checking bench. The Python packages come from
@@ -168,38 +169,30 @@ rises 17 periods after reset.
 ## 5. Verification
 
 The whole channel is budgeted in time points and Newton iterations, because
-seconds vary with the machine and its load. The counts below were measured at
-tt on this machine (8 cores, one ngspice thread a run, five to ten runs on the
-machine at once). They come from the chain bench's own counters
-(`chain.ramp_*`, `chain.hold_*`, `chain.period_*`, printed by every chain
-run), in a `signoff sim` run of the chain at tt that was stopped after
-period 6.
+seconds vary with the machine and its load. The counts below come from the
+chain bench's own counters (`chain.ramp_*`, `chain.hold_*`, `chain.period_*`,
+printed by every chain run), in `signoff sim` runs of the chain at each corner,
+with five to eight ngspice runs on the machine at once (8 cores, one thread a
+run). They
+are runs S20 of the design notes, section 6.
 
-| part of the chain | span | iterations | points | iterations / us | points / us | CPU |
-|---|---|---|---|---|---|---|
-| supply ramp, VEXC after AVDD | 0 to 12 us | 2,294 | 585 | 191 | 49 | 125 s |
-| reset hold, clock running | 12 to 20 us | 3,568 | 1,436 | 446 | 180 | 210 s |
-| search periods 0 to 5 | 48 us | 44,640 | 15,278 | 930 | 318 | 4,250 s |
-| search period 6 | 8 us | 7,659 | 2,615 | 957 | 327 | 736 s |
+| part of the chain | span | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| supply ramp, VEXC after AVDD | 0 to 12 us | 2,862 iterations, 1,115 points, 144 s | 3,024 iterations, 144 s | 2,901 iterations, 150 s | 2,803 iterations, 139 s |
+| reset hold | 12 to 20 us | 365 iterations, 175 points, 18 s | 378 iterations | 372 iterations | 359 iterations |
+| search period 6 | 8 us | 2,586 iterations, 717 points, 96 s | 2,604 iterations, 710 points, 106 s | 2,379 iterations, 680 points, 82 s | 2,652 iterations, 735 points, 108 s |
+| whole chain | 172 us | 50,875 iterations, 14,307 points, 1,937 s | 48,734 iterations, 1,917 s | 45,871 iterations, 1,715 s | 50,969 iterations, 2,017 s |
 
-A search period therefore costs about 7,500 iterations and 2,600 points,
-700 s of CPU at about 95 ms an iteration on the loaded machine, against the
-budget of 100 s. The whole chain would take about 160,000 iterations, four
-to six hours of CPU, and its run at ss_cold stops in the supply ramp at
-6.4 us. A run with a stop at every tick (design notes, section 4, R1) counted
-3,600 iterations in periods 2 and 3, and a measurement aid without the DECC
-gives the same counts as the transistor-level DECC under the same counters.
-With those counters about half of a period is the 64 clock edges (11 points
-an edge, forced by breakpoints). The DECC does not change the counts; it
-makes each iteration about 12 times dearer. The levers that were tried and
-what they gave are listed in the design notes (section 4). In short, xtrtol =
-7 saved a third of the iterations and is used, and a looser reltol, KLU and a
-digital clock each break the run. A clock that the analog solver does not
-see would remove about half of the iterations, and KLU would make each
-iteration about a third cheaper (2.6 ms of factorisation against 20 to 24 ms)
-if it carried the tree. Even both together leave a period near 240 s, so the
-period budget also needs fewer equations in the DECC or fewer periods in a
-search, and it stands in `signoff/pending`.
+A search period therefore costs about 2,600 iterations and 720 points, 96 s
+of CPU at tt on the loaded machine, within its budget of 100 s. Three changes
+brought it there from 7,500 iterations and 700 s. The logic's clock is a
+digital source whose rising edges a zero source marks, so the analog solver
+no longer resolves 64 clock edges a period. The supply ramp is marked every
+50 ns, which keeps the start-up events out of long steps. The chain then runs
+at reltol = 1e-3, which gives the codes, the residual and the current of a
+run at 1e-4 (design notes, section 6). The level shifters' edges now set most
+of a period's points. The 40 s aim, which would let CI fit a 2-core machine,
+is not reached.
 
 A whole sign-off run (`.ci/run` on a clone of main at commit b05f735, with one
 to three other ngspice runs on the machine) took 3,839 s of wall time and

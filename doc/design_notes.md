@@ -3,7 +3,7 @@
 Each entry is a failure met while building the channel, with its cause and
 the fix that was made. Sections 1 to 3 come from the first cut, sections 4 and
 5 from the repairs that followed its review, and section 6 from the run-time
-work that brought the whole channel into CI. Figures are schematic, typical
+work that made the whole channel run to the end at every corner. Figures are schematic, typical
 corner, unless stated.
 
 ## 1. Blocks
@@ -278,6 +278,13 @@ table is given below.
    ran the decc bench through the ramp at ss_cold, but it acts only while
    AVDD ramps, and a 6.3 fF pair stopped the decc bench at tt at a code edge.
 
+13. **With the ramp marked (entry 6.2), every decc run but one reaches the
+   end.** In a whole sign-off run the decc bench finished at all four
+   corners and in five of its six mismatch samples. Sample 5 stopped with "timestep too
+   small" at 52.5 us, the tick-2 edge of period 4, where all ten code lines
+   switch at once from 511 to 512 and every level of the tree changes its
+   path. The cause is not found, and the mismatch row stays pending.
+
 ## 6. Run time, third pass
 
 The runs below were made at tt by hand from the chain deck that `signoff sim`
@@ -339,7 +346,11 @@ given below.
 4. **KLU does not carry the string.** With the DECC halves alone (S16) KLU
    stops at an internal branch node of an rppd unit's r3_cmc model, so the
    string, not the tree, is the trouble. Every deck stays on SPARSE.
-5. **The period is now the level shifters.** In S19 a tick with a phase edge
+5. **The DECC block benches keep reltol = 1e-4.** A copy of the decc deck at
+   1e-3 (tt) stopped at 52.5 us, the tick-2 edge where all ten code lines
+   switch from 511 to 512, which mismatch sample 5 of the whole run at 1e-4
+   also fails (entry 5.13).
+6. **The period is now the level shifters.** In S19 a tick with a phase edge
    puts most of its points 4 to 8 ns after the clock edge, where the shifters
    switch, at steps of about 40 ps. Fewer shifter events a period, or
    shifters whose edges need fewer points, are the remaining levers.
