@@ -186,10 +186,9 @@ runs at tt, and R14 to R16 from a second reading of the changed plan.
      - High
      - A period is budgeted at 100 s and its counts are recorded in every
        chain run. A search period now takes about 2,600 iterations and
-       96 s at tt with six other runs on the machine, and the chain runs to
-       the end at every corner in about 35 min. CI still cuts the chain and
-       trim benches, because their runs come last in its order (README,
-       section 5).
+       96 s at tt with six other runs on the machine, and the chain runs in
+       CI at every corner. CI took 106 min, over its 90 min budget, and the
+       trim bench's six searches stay cut (README, section 5).
      - ``chain.period_iter``; CI core-minutes in the README.
    * - C5
      - The PGA ran open loop from tick 15 to tick 17, because Cf reached the

@@ -58,25 +58,27 @@ in Icarus through d_cosim (`tb/leycal_ctrl_cosim.sv`).
 
 Every figure below comes from the schematic (no layout exists yet). The table
 is taken from a whole sign-off run of this design (`.ci/run` on a clone of
-main at commit b05f735, `signoff run signoff/leycal.toml`, its spec/values.csv
-and the post-processing logs of its runs), at the corners tt, ss_cold (3.0 V,
--40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The run ended
-SIGNOFF OPEN. A dash marks a run that stopped without a figure, for the
-reason given in `signoff/pending`. The logic and flow rows have no corner.
+main at commit fcde8df, `signoff run signoff/leycal.toml`, the logs of its
+runs), at the corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and
+ff_hot (3.6 V, 85 C). The run ended SIGNOFF OPEN with 20 of 23 rows met.
+The logic and flow rows have no corner.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
+| function_tt, function | chain.residual_ff | <= 0.5 fF | 0.0038 | 0.044 | 0.036 | 0.016 |
+| current | chain.i_analog_ua | <= 360 uA (tt only) | 164.3 | 126.1 | 160.0 | 216.0 |
 | bias_startup | bias.start_us | <= 20 us | 0 | 0 | 0 | 0 |
 | csa_phase_margin | csa_loop.pm_deg | >= 60 deg | 86.8 | 86.9 | 85.8 | 86.8 |
 | csa_cm_phase_margin | csa_loop.cm_pm_deg | >= 45 deg | 79.5 | 80.0 | 80.1 | 78.9 |
 | pga_phase_margin | pga_loop.pm_deg | >= 60 deg | 77.2 | 78.6 | 77.0 | 75.6 |
 | pga_cm_phase_margin | pga_loop.cm_pm_deg | >= 45 deg | 74.1 | 73.4 | 73.7 | 74.9 |
 | noise (estimate) | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.287 | 0.257 | 0.319 | 0.311 |
-| decc_step | decc.step_ff | 0.2 to 0.5 fF | 0.250 | - | - | - |
-| decc_range | decc.range_ff | >= 100 fF | 127.8 | - | - | - |
-| decc_dnl | decc.dnl_lsb | <= 0.5 LSB | 0.0003 | - | - | - |
-| csa_settling | settle.t_us | <= 4 us | 0.89 | - | 1.77 | - |
-| nonlinearity | linearity.nl_pct_fs | <= 0.2 % FS | 0.043 | - | 0.067 | 0.055 |
+| decc_step | decc.step_ff | 0.2 to 0.5 fF | 0.250 | 0.270 | 0.270 | 0.230 |
+| decc_range | decc.range_ff | >= 100 fF | 127.8 | 137.9 | 137.9 | 117.4 |
+| decc_dnl | decc.dnl_lsb | <= 0.5 LSB | 0.0003 | 0.0003 | 0.0003 | 0.0002 |
+| decc_dnl_mismatch | decc.dnl_lsb, worst of six samples at tt | <= 0.5 LSB | 0.034 (five samples) | | | |
+| csa_settling | settle.t_us | <= 4 us | 0.93 | 1.17 | 1.22 | 0.70 |
+| nonlinearity | linearity.nl_pct_fs | <= 0.2 % FS | 0.043 | 0.032 | 0.068 | 0.055 |
 | logic_bench | logic.failures | 0 | 0 | | | |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | |
 | flow_setup | flow.setup_slack_ns, worst of slow and fast | >= 0 ns | 229.36 | | | |
@@ -84,20 +86,23 @@ reason given in `signoff/pending`. The logic and flow rows have no corner.
 | flow_route | flow.route_violations | 0 | 0 | | | |
 | flow_drc | flow.drc_errors | 0 | 0 | | | |
 
-The decc figures at tt are read from every string node mapped to its code
-through the tree as the channel wires it, scaled by the charge measured at
-codes 0, 511, 512, 513 and 1023. Their fit residual is 0.093 step, the CSA
-gain 19.95 mV/fF, and no code is misrouted. The settling time is the later of
-two cases, gain 8 with 10 fF and gain 1 with 60 fF, at code 1023 with both
-far plates swinging, taken over the whole 8 us hold. At the read instant the
+The residual is the PGA output after the power-up trim of a 20 fF mismatch,
+referred to the input through a 1 fF step at gain code 31. The decc figures
+are read from every string node mapped to its code through the tree as the
+channel wires it, scaled by the charge measured at codes 0, 511, 512, 513 and
+1023. Their fit residual is 0.093 step at tt, and no code is misrouted. The
+DECC step follows the MIM corner (the storage pair is 10 % larger at ss_cold
+and ss_hot and 10 % smaller at ff_hot). The settling time is the later of two
+cases, gain 8 with 10 fF and gain 1 with 60 fF, at code 1023 with both far
+plates swinging, taken over the whole 8 us hold. At the read instant the
 error is 0.009 % at tt. The noise figure is an estimate from .noise folded
 with CDS plus every kT/C term and the reset leak, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
-The whole channel (chain bench) and the trim search are not part of CI's run,
-because each needs hours of CPU (section 5). Their rows, the decc rows
-at the other corners and the mismatch samples, and the model and the drawn
-core stand in `signoff/pending`.
+The chain's search ends at code 592 at tt (586, 586 and 599 at ss_cold,
+ss_hot and ff_hot). Mismatch sample 5 of the decc bench stops at 52.5 us
+(design notes, entry 5.13), and the trim bench's six searches are cut in CI.
+Those rows, the model and the drawn core stand in `signoff/pending`.
 
 The output noise density behind the noise figure is plotted below, before
 and after the CDS weight 4 sin^2(pi f T) with T = 3.75 us, from the noise bench
@@ -113,8 +118,8 @@ The project's own benches gave the figures below at tt (schematic), each from
 |---|---|---|
 | comparator | cmp_delay_ns, cmp_errors at +-1 and +-20 mV (first cut) | 1.36 ns, 0 |
 | comparator | offset sigma from six mismatch seeds, staircase sweep (first cut) | about 3.9 mV |
-| ls_up | ls_up_delay_ns with the real D0 bank and 400 fF of wire, tt and ss_cold | 4.35, 5.31 ns |
-| ls_up | 10-90 % edge of D0, tt and ss_cold | 6.7, 7.7 ns |
+| ls_up | ls_up_delay_ns with the real D0 bank and 400 fF of wire, ss_cold, latch with its power-up state | 6.15 ns (5.31 ns before) |
+| ls_up | 10-90 % edge of D0, ss_cold, latch with its power-up state | 7.8 ns |
 | logic | noisy_over_one_step_pct (2,000 seeded searches, 0.3 step rms noise, 0.125 step offset) | 0.30 % |
 | noise | gain_mv_per_ff at gain code 31 (known dC) | 159.0 mV/fF |
 
@@ -131,13 +136,12 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole channel at tt, printing its figures
     make check    # the tests and the whole sign-off, as CI runs them
 
-The whole channel (chain bench) runs to the end at every corner in about
-35 min of CPU, but CI gives it 2 min and the trim bench 1 min, so that CI
-keeps within its budget (section 5). `make sim`, `make bench` and
-`make trim-negative` run through `build/sim.toml`, a configuration written by
-the Makefile that includes `signoff/leycal.toml` and multiplies every time-out
-by `PATIENCE` (80 by default), so they run the chain and the trim search to
-the end.
+CI runs the whole channel (chain bench) at every corner, about 40 min each,
+and gives the trim bench 1 min, which its six whole-channel searches never
+meet. `make sim`, `make bench` and `make trim-negative` run through
+`build/sim.toml`, a configuration written by the Makefile that includes
+`signoff/leycal.toml` and multiplies every time-out by `PATIENCE` (80 by
+default), so they run the trim search to the end.
 `make bench BENCH=settle CORNER=ss_hot` runs one bench at one corner,
 `make trim-negative` runs the trim search at -20 fF, and `make logic-bench`
 runs the trim logic's self-checking bench. The Python packages come from
@@ -194,26 +198,33 @@ run at 1e-4 (design notes, section 6). The level shifters' edges now set most
 of a period's points. The 40 s aim, which would let CI fit a 2-core machine,
 is not reached.
 
-A whole sign-off run (`.ci/run` on a clone of main at commit b05f735, with one
-to three other ngspice runs on the machine) took 3,839 s of wall time and
-ended SIGNOFF OPEN. Its ngspice runs add up to about 455 core-minutes (the
-sum of each run's wall time, one thread each), plus 4.9 min of the flow on 4
-cores. The DECC-carrying CDS periods of such a run are listed below.
+A whole sign-off run (`.ci/run` on a clone of main at commit fcde8df, with
+one other ngspice run on the machine for about 16 of its minutes) took 6,383 s of
+wall time (106 min) and ended SIGNOFF OPEN. That is over CI's budget of
+90 min on 8 cores. Its ngspice runs add up to about 663 core-minutes (the sum
+of each run's wall time, one thread each): decc 278, chain 170, linearity
+132, settle 80 and the short benches 3. The flow adds about 4 min on 4 cores
+and the trim bench's six cut searches 3 min each. The runs without the chain
+had all ended 70 min after the start. signoff starts the chain's four runs
+last, 53 to 62 min in, and they take 39 to 45 min under CI's load, so the
+chain sets CI's wall time. The DECC-carrying CDS periods of the run are listed
+below.
 
 | bench | runs | periods a run | periods in the run |
 |---|---|---|---|
-| decc | 4 corners, 6 mismatch samples | 8 | 2 runs to the end (16); one stops in period 4, seven in the supply ramp |
-| settle | 4 corners | 7 (5 with edges, 2 holds) | 3 runs to the end (21) |
-| linearity | 4 corners | 7 | 3 runs to the end (21); ss_cold stops in the supply ramp |
-| chain | 4 corners | 21.5 | none, cut at 2 min |
-| trim | 6 mismatch samples | about 25 | none, cut at 1 min |
+| decc | 4 corners, 6 mismatch samples | 8 | 9 runs to the end (72); sample 5 stops in period 4 |
+| settle | 4 corners | 7 (5 with edges, 2 holds) | 4 runs to the end (28) |
+| linearity | 4 corners | 7 | 4 runs to the end (28) |
+| chain | 4 corners | 21.5 | 4 runs to the end (86) |
+| trim | 6 mismatch samples | about 20 | none, cut at 1 min |
 
-Each DECC bench's `minutes` is about twice its time measured alone at tt and
-above its time under CI's load: decc 90 (31 min alone, 53 to 55 min in a
-whole run), settle 60 (22 min alone, 30 to 36 min), linearity 120 (51 to
-54 min in a whole run). The chain (2 min) and trim (1 min) limits are kept short on purpose,
-so that CI fits its budget while their rows stay pending. On a 2-core machine
-the same CI would need about three hours, beyond its 120-minute limit.
+Each DECC bench's `minutes` is at least twice its time under CI's load: decc
+90 (28 to 30 min in the run), settle 60 (18 to 21 min), linearity 120 (31 to
+33 min), chain 70 (39 to 45 min). The trim limit (1 min) is kept short on
+purpose, so that its six searches of about 35 min each stay out of CI while
+its row stays pending. Fitting CI into 90 min needs about 100 fewer
+core-minutes, or the chain started earlier in CI's order. On a 2-core machine
+the same CI would need about six hours, beyond its 120-minute limit.
 
 The run times of the short benches are listed below.
 

@@ -3,7 +3,7 @@
 Each entry is a failure met while building the channel, with its cause and
 the fix that was made. Sections 1 to 3 come from the first cut, sections 4 and
 5 from the repairs that followed its review, and section 6 from the run-time
-work that made the whole channel run to the end at every corner. Figures are schematic, typical
+work that brought the whole channel into CI at every corner. Figures are schematic, typical
 corner, unless stated.
 
 ## 1. Blocks
