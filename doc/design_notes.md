@@ -305,10 +305,10 @@ given below.
 | S7 | as S3 | a zero source marking every clock edge | no reversal; periods 0 and 1: 4,104 and 4,591 iterations |
 | S8 | chain at aad1896 | reltol 1e-3, 10 ns maximum step, latches saved | six ls_up latches at X = XB = AVDD/2 from 1 to 3.3 us, crossing at 3.1 to 3.2 us |
 | S9 | as S8 | 100 ns maximum step | stop at 3.19 us |
-| S10 | as S9 | latch of entry 5.12 | passes 3.19 us, stops at 4.35 us (bias start-up) |
+| S10 | as S9 | ls_up latch with XMP2 twice as wide as XMP1 | passes 3.19 us, stops at 4.35 us (bias start-up) |
 | S11 | as S10 | decoupled bias lines, 21.6 pF on AVDD and 2.4 pF on DVDD, or both | stop at 4.35 to 4.41 us |
 | S12 | as S10, DECC removed | trap, itl4 60, gmin, abstol, chgtol, or 1 Gohm on the CMFB nodes | stop at 3.10 to 4.46 us |
-| S13 | as S12 | maxord 1, rshunt 1e9, or 1 Gohm on the pga_sw, csa_fb or bias nodes | runs through the ramp |
+| S13 | as S12 | maxord 1, rshunt 1e9, or 1 Gohm on the pga_sw nodes, on the csa_fb and top-level nodes, or on the bias, comparator and level-shifter nodes | runs through the ramp |
 | S14 | as S10 | maxord 1 at reltol 1e-3 or 3e-4 | stop at 3.38 us; at 3e-4 period 0 costs 10,225 iterations |
 | S15 | as S7 | xtrtol 14 or 20, or reltol 2e-4 | stop at 3.41, 2.78 and 4.31 us |
 | S16 | as S7 | KLU | no progress past 50 ns; without the DECC the ramp takes 2,082 iterations; with only the PMOS half it stops at 1 ns at an internal node of string unit 1011 |
