@@ -177,8 +177,7 @@ seconds vary with the machine and its load. The counts below come from the
 chain bench's own counters (`chain.ramp_*`, `chain.hold_*`, `chain.period_*`,
 printed by every chain run), in `signoff sim` runs of the chain at each corner,
 with five to eight ngspice runs on the machine at once (8 cores, one thread a
-run). They
-are runs S20 of the design notes, section 6.
+run). They are runs S20 of the design notes, section 6.
 
 | part of the chain | span | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -218,9 +217,9 @@ below.
 | chain | 4 corners | 21.5 | 4 runs to the end (86) |
 | trim | 6 mismatch samples | about 20 | none, cut at 1 min |
 
-Each DECC bench's `minutes` is at least twice its time under CI's load: decc
-90 (28 to 30 min in the run), settle 60 (18 to 21 min), linearity 120 (31 to
-33 min), chain 70 (39 to 45 min). The trim limit (1 min) is kept short on
+Each DECC bench's `minutes` is above its time under CI's load: decc 90 (28 to
+30 min in the run), settle 60 (18 to 21 min), linearity 120 (31 to 33 min)
+and chain 70 (39 to 45 min, about twice its 29 to 34 min in S20). The trim limit (1 min) is kept short on
 purpose, so that its six searches of about 35 min each stay out of CI while
 its row stays pending. Fitting CI into 90 min needs about 100 fewer
 core-minutes, or the chain started earlier in CI's order. On a 2-core machine
