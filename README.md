@@ -225,6 +225,12 @@ its row stays pending. Fitting CI into 90 min needs about 100 fewer
 core-minutes, or the chain started earlier in CI's order. On a 2-core machine
 the same CI would need about six hours, beyond its 120-minute limit.
 
+The decc bench prints its own counts. In the run above it took 31,127
+iterations and 9,351 points over 83.5 us at tt (373 iterations and 112 points
+a microsecond, 1,753 s under CI's load) and 30,279 iterations and 9,122 points
+at ss_cold (363 and 109 a microsecond, 1,635 s). The settle and linearity
+decks print no counts, which `signoff/pending` lists.
+
 The run times of the short benches are listed below.
 
 | run | what was measured | result |

@@ -350,7 +350,14 @@ given below.
    1e-3 (tt) stopped at 52.5 us, the tick-2 edge where all ten code lines
    switch from 511 to 512, which mismatch sample 5 of the whole run at 1e-4
    also fails (entry 5.13).
-6. **The period is now the level shifters.** In S19 a tick with a phase edge
+6. **The digital clock is checked against tolerance, not against the analog
+   clock.** S20 reproduces S17, both with the digital clock. No analog-clock
+   chain was run on the changed level shifter, so the bench conventions'
+   condition for a digital clock is not shown. The last analog-clock run
+   (section 4, old latch) gave code 591, 0.018 fF and 165.1 uA, and S20
+   gives 592, 0.0038 fF and 164.3 uA. The one-step code difference is not
+   traced to the clock or the latch. It stays in `signoff/pending`.
+7. **The period is now the level shifters.** In S19 a tick with a phase edge
    puts most of its points 4 to 8 ns after the clock edge, where the shifters
    switch, at steps of about 40 ps. Fewer shifter events a period, or
    shifters whose edges need fewer points, are the remaining levers.
