@@ -62,6 +62,24 @@ def chain(folder):
     }
 
 
+def bench_cost(log):
+    """Counts of a block bench: from 0 to the first stored point, then to its end.
+
+    The deck marks 'count store' where it starts storing (after the supply
+    ramp, the reset hold and the first periods) and 'count end' at its end.
+    """
+    marks = runcost.read_marks(log)
+    start = runcost.window(marks, "start", "store")
+    periods = runcost.window(marks, "store", "end")
+    return {
+        "start_points_per_us": start["points_per_us"],
+        "start_iter_per_us": start["iterations_per_us"],
+        "points_per_us": periods["points_per_us"],
+        "iter_per_us": periods["iterations_per_us"],
+        "cpu_s_per_us": periods["cpu_s_per_us"],
+    }
+
+
 def chain_cost(log):
     """Time points, iterations and CPU seconds of the ramp, the reset hold and the search."""
     marks = runcost.read_marks(log)
@@ -161,6 +179,7 @@ def decc(folder, afe="netlist/leycal_afe.sp", leaves="netlist"):
     figures["gain_mv_per_ff"] = gain * 1e3
     figures["charge_ff_per_v"] = factor
     figures["worst_null_mv"] = abs(held[worst_code]) * 1e3
+    figures.update(bench_cost(folder / "run.log"))
     return figures
 
 
@@ -250,6 +269,7 @@ def settle(folder):
         figures[f"step_{name}_v"] = case["step_v"]
         figures[f"pga_err_{name}_pct"] = case["pga_err_pct"]
         figures[f"pga_headroom_{name}_v"] = case["pga_headroom_v"]
+    figures.update(bench_cost(folder / "run.log"))
     return figures
 
 
@@ -266,6 +286,7 @@ def linearity(folder):
     return {
         "nl_pct_fs": measure.nonlinearity_pct_fs(signal, values),
         "gain_mv_per_ff": (values[-1] - values[0]) / (signal[-1] - signal[0]) * 1e3,
+        **bench_cost(folder / "run.log"),
     }
 
 

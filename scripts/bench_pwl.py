@@ -116,6 +116,12 @@ def settle():
 
 LINEARITY_SIGNAL_FF = [-60, -60, -60, -30, 0, 30, 60]
 
+# The linearity deck sets its code after the supply ramp, so that no level
+# shifter flips inside a long ramp step at reltol = 1e-3 (design notes, entry
+# 7.3). The logic holds code 512 from reset, so in the chain the D9 shifter
+# flips during the ramp.
+CODE_SET = 12e-6
+
 
 def linearity():
     """Signal of -60, -30, 0, 30, 60 fF from period 2, changed at tick 4 while PH1A holds the inputs.
@@ -123,7 +129,9 @@ def linearity():
     The phases are PWL sources on the tick grid, as in the other decks. Pulse
     sources stopped the deck with "timestep too small" at a phase corner.
     """
-    return normal_phases(len(LINEARITY_SIGNAL_FF)) + [steps("DCS", "DCS", LINEARITY_SIGNAL_FF, 4)]
+    return (normal_phases(len(LINEARITY_SIGNAL_FF)) + [steps("DCS", "DCS", LINEARITY_SIGNAL_FF, 4)]
+            + code_marks([CODE_SET]) + [".options reltol=1e-3"])
+
 
 
 DECC_CODES = [0, 0, 0, 511, 512, 513, 1023, 512]
@@ -142,7 +150,26 @@ def decc():
              for name, (first, last) in PHASES.items() if name != "stb"]
     lines += [code_source(bit, DECC_CODES) for bit in range(10)]
     lines.append(steps("DCS", "DCS", DECC_NULL_FF, 4))
-    return lines
+    changes = [at(period, 2) for period in range(1, len(DECC_CODES)) if DECC_CODES[period] != DECC_CODES[period - 1]]
+    return lines + code_marks(changes) + [".options reltol=1e-3"]
+
+
+CODE_MARK = 0.1e-9
+CODE_MARK_SPAN = 10e-9
+
+
+def code_marks(changes):
+    """Time points every 0.1 ns for 10 ns from each code change.
+
+    At reltol = 1e-3 the step after a code edge grew to about 1 ns, the
+    Newton solution turned to NaN where the falling code lines' level
+    shifters switch, and no smaller step converged from there (design
+    notes, entry 7.2).
+    """
+    points = ["0 0"]
+    for start in changes:
+        points += [f"{(start + index * CODE_MARK) * 1e9:.1f}n 0" for index in range(round(CODE_MARK_SPAN / CODE_MARK) + 1)]
+    return [wrap("CMK", "code_marks", points), "RCMK       code_marks 0 1k"]
 
 
 def code_source(bit, codes):
@@ -180,8 +207,19 @@ def decc_saves():
             for start in range(1, 1025, 16)]
 
 
+def counted_run(start, end):
+    """A transient stored from start, with cost counts at start and at its end.
+
+    ngspice tests a stop condition only at stored points, so the first count
+    falls at the first stored point.
+    """
+    return [f"stop when time > {us(start)}", f"tran 10n {us(end)} {us(start)} 100n",
+            f'echo "count store at {start:g}"', "rusage time traniter tranpoints",
+            "delete all", "resume", f'echo "count end at {end:g}"', "rusage time traniter tranpoints"]
+
+
 def decc_run():
-    return decc_saves() + [f"tran 10n {us(DECC_END)} {us(DECC_START)} 100n"] + decc_taps()
+    return decc_saves() + counted_run(DECC_START, DECC_END) + decc_taps()
 
 
 # ---------------------------------------------------------------- clock

@@ -41,7 +41,9 @@ def value(word, mim_factor=1.0):
         match = re.fullmatch(r"\{(-?[\d.]+)\*mim_factor\}", word)
         assert match, word
         return float(match[1]) * mim_factor
-    return float(word[:-1]) * 1e-6 if word.endswith("u") else float(word)
+    if word.endswith("u"):
+        return float(word[:-1]) * 1e-6
+    return float(word[:-1]) * 1e-9 if word.endswith("n") else float(word)
 
 
 def pwl(name, text, mim_factor=1.0):
@@ -136,3 +138,39 @@ def test_deck_prints_the_traced_string(deck):
         net = post.decc_tap_net(k)
         assert printed[str(k)] == (net if k == 1024 else f"xafe.{net}")
     assert "> decc_taps.txt" in deck
+
+
+# ---------------------------------------------------------------- code marks
+
+def code_edges(text, names):
+    """Start times of every level change of the named sources."""
+    edges = set()
+    for name in names:
+        points = pwl(name, text)
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if v0 != v1:
+                edges.add(round(t0, 12))
+    return sorted(edges)
+
+
+def assert_marked(text, edges):
+    marks = [time for time, _ in pwl("VCMK", text)]
+    for edge in edges:
+        run = [time for time in marks if edge - 1e-13 <= time <= edge + 10e-9 + 1e-13]
+        assert len(run) == 101, f"code edge at {edge * 1e6:.3f} us has {len(run)} marks"
+        assert max(b - a for a, b in zip(run, run[1:])) < 0.1e-9 + 1e-13
+
+
+def test_every_code_change_is_marked(deck):
+    edges = code_edges(deck, [f"Vd{bit}" for bit in range(10)])
+    assert len(edges) == 5
+    assert_marked(deck, edges)
+
+
+def test_linearity_code_is_set_after_the_ramp_and_marked():
+    text = (ROOT / "tb" / "linearity.sp").read_text()
+    edges = code_edges(text, ["Vd9"])
+    assert edges == [12e-6]
+    assert_marked(text, edges)
+    generator = load_generator()
+    assert "\n".join([generator.BEGIN, *generator.linearity(), generator.END]) in text

@@ -18,6 +18,22 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_counts(path, marks):
+    """A run.log with ngspice's counts after each 'count NAME at SECONDS' mark."""
+    lines = []
+    for name, at, cpu, iterations, points in marks:
+        lines += [f"count {name} at {at:g}", f"Total analysis time (seconds) = {cpu:g}",
+                  f"Transient iterations = {iterations}", f"Transient timepoints = {points}"]
+    (path / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def bench_counts(path, end):
+    """Counts of a block bench: 2,000 iterations to 20 us, then 300 a microsecond."""
+    span = (end - 20e-6) * 1e6
+    write_counts(path, [("store", 20e-6, 100, 2000, 800), ("end", end, 100 + 20 * span, 2000 + 300 * span,
+                                                           800 + 90 * span)])
+
+
 # ---------------------------------------------------------------- chain
 
 def chain_table(path, v0, v1, code, srch_low_at=150e-6):
@@ -35,13 +51,9 @@ def chain_table(path, v0, v1, code, srch_low_at=150e-6):
     for bit in range(10):
         columns[f"v(lg_d{bit})"] = np.full(time.size, 1.2 * ((code >> bit) & 1))
     write_table(path / "chain.txt", columns)
-    marks = [("ramp", 12e-6, 60, 2400, 1200), ("mark0", 20e-6, 68, 2800, 1400), ("mark1", 68e-6, 548, 20800, 7400),
-             ("mark2", 76e-6, 628, 23800, 8400), ("mark3", 156e-6, 1428, 53800, 18400), ("end", 172e-6, 1588, 59800, 20400)]
-    lines = []
-    for name, at, cpu, iterations, points in marks:
-        lines += [f"count {name} at {at:g}", f"Total analysis time (seconds) = {cpu:g}",
-                  f"Transient iterations = {iterations}", f"Transient timepoints = {points}"]
-    (path / "run.log").write_text("\n".join(lines) + "\n")
+    write_counts(path, [("ramp", 12e-6, 60, 2400, 1200), ("mark0", 20e-6, 68, 2800, 1400),
+                        ("mark1", 68e-6, 548, 20800, 7400), ("mark2", 76e-6, 628, 23800, 8400),
+                        ("mark3", 156e-6, 1428, 53800, 18400), ("end", 172e-6, 1588, 59800, 20400)])
 
 
 def test_chain_figures(tmp_path):
@@ -102,9 +114,22 @@ def test_linearity_of_a_bowed_transfer(tmp_path):
         "v(xafe.pga_outn)": 1.65 - output / 2,
         "v(dcs)": signal,
     })
+    bench_counts(tmp_path, 75.8e-6)
     figures = post.linearity(tmp_path)
     assert figures["nl_pct_fs"] == pytest.approx(0.1, rel=1e-3)
     assert figures["gain_mv_per_ff"] == pytest.approx(20, rel=1e-6)
+    assert figures["start_iter_per_us"] == pytest.approx(100)
+    assert figures["start_points_per_us"] == pytest.approx(40)
+    assert figures["iter_per_us"] == pytest.approx(300)
+    assert figures["points_per_us"] == pytest.approx(90)
+    assert figures["cpu_s_per_us"] == pytest.approx(20)
+
+
+def test_linearity_without_cost_marks_fails(tmp_path):
+    test_linearity_of_a_bowed_transfer(tmp_path)
+    (tmp_path / "run.log").write_text("Circuit: * linearity\n")
+    with pytest.raises(MeasureError):
+        post.linearity(tmp_path)
 
 
 def test_worst_in_both_orders():
@@ -149,6 +174,7 @@ def decc_tables(path, factor=102.4, gain=0.02, bad_node=None, nodes=1025, nulled
         output[time >= post.period_time(period, 17)] = reset + gain * charge
     write_table(path / "decc_tran.txt", {"time": time, "v(xafe.csa_outp)": 1.65 + output / 2,
                                          "v(xafe.csa_outn)": 1.65 - output / 2, "v(dcs)": signal})
+    bench_counts(path, 83.5e-6)
 
 
 def test_decc_figures_from_tables(tmp_path):

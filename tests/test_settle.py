@@ -126,6 +126,10 @@ def write_settle(path, taus, steps=(0.2, 1.2), pga_gains=None, avdd=3.3, hold=po
     }
     lines = [" ".join(columns)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns.values())]
     (path / "settle.txt").write_text("\n".join(lines) + "\n")
+    counts = [("store", 20e-6, 100, 2000, 800), ("end", 76e-6, 1000, 20000, 5000)]
+    (path / "run.log").write_text("".join(f"count {name} at {at:g}\nTotal analysis time (seconds) = {cpu}\n"
+                                          f"Transient iterations = {iterations}\nTransient timepoints = {points}\n"
+                                          for name, at, cpu, iterations, points in counts))
 
 
 def read_error_pct(tau):

@@ -2,8 +2,9 @@
 
 Each entry is a failure met while building the channel, with its cause and
 the fix that was made. Sections 1 to 3 come from the first cut, sections 4 and
-5 from the repairs that followed its review, and section 6 from the run-time
-work that brought the whole channel into CI at every corner. Figures are schematic, typical
+5 from the repairs that followed its review, section 6 from the run-time
+work that brought the whole channel into CI at every corner, and section 7
+from the work on CI's wall time. Figures are schematic, typical
 corner, unless stated.
 
 ## 1. Blocks
@@ -371,3 +372,77 @@ The costs of S20 are listed below. The search period is period 6 (68 to
 | ss_cold | 3,024 iterations | 378 iterations | 2,604 iterations, 710 points, 106 s | 48,734 iterations, 13,902 points, 1,917 s | 0.044 fF | 126.1 uA |
 | ss_hot | 2,901 iterations | 372 iterations | 2,379 iterations, 680 points, 82 s | 45,871 iterations, 13,473 points, 1,715 s | 0.036 fF | 160.0 uA |
 | ff_hot | 2,803 iterations | 359 iterations | 2,652 iterations, 735 points, 108 s | 50,969 iterations, 14,457 points, 2,017 s | 0.016 fF | 216.0 uA |
+
+## 7. Run time, fourth pass: CI's wall time
+
+A whole CI run at fcde8df took 106 min (112 min in the landing run) against
+its 90 min budget. signoff starts the chain last, after the decc, linearity
+and settle runs, so those runs set when the chain starts. The runs below were
+made at tt unless a corner is named. T1 to T11 ran by hand from the decks that
+`signoff sim` wrote, with two to nine ngspice runs on the machine. T12 to T15
+are `signoff sim` runs of the benches as committed.
+
+| run | deck | settings | result |
+|---|---|---|---|
+| T1 | decc at fcde8df | reltol 1e-4, a stop every 8 us | 0 to 28 us: 6,758 iterations, 2,186 points; periods 1 to 6: 3,089 to 3,712 iterations and 907 to 1,082 points each |
+| T2 | decc at fcde8df | reltol 1e-3, from 52.40 us stored | "timestep too small" at 52.5006 us, 0.6 ns into the code edge from 511 to 512; 3,198 points to there |
+| T3 | as T2 | D9 edge 0.1 us later than D0 to D8 | stop at 52.5006 us |
+| T4 | as T2 | D0 to D8 edges 0.1 us later than D9 | passes 52.5 us, stop at 52.6006 us |
+| T5 | as T2 | 10 ns code edges | stop at 52.503 us |
+| T6 | as T2 | gmin = 1e-10 | stop at 52.5006 us |
+| T7 | as T2 | `set ngdebug` | every node NaN (ngspice names the first, avdd) |
+| T8 | as T2 | a zero source marking every 0.1 ns for 10 ns from 52.5 us | passes, to 53 us in 12,000 iterations and 3,653 points |
+| T9 | as T2 | marks every 25 ps for 3 ns from 52.5 us | passes, to 53 us in 12,218 iterations |
+| T10 | linearity at fcde8df | reltol 1e-3 | "timestep too small" at 4.583 us, in the supply ramp, where the D9 shifter's latch flips inside a 7.6 ns step; the same with D9 following DVDD |
+| T11 | chain at 23140ce | clock marks only on the 9 ticks a period where the logic's outputs change | "timestep too small" at 35.5049 us, 2.9 ns after the STB edge of period 1 |
+| T12 | decc bench | reltol 1e-3, code edges marked (T8), tt and its six mismatch samples | all seven to the end; 22,994 to 23,322 iterations and 6,994 to 7,097 points a run (31,127 and 9,351 at 1e-4) |
+| T13 | decc bench | as T12, ss_cold | to the end; 22,202 iterations, 6,866 points (30,279 and 9,122 at 1e-4) |
+| T14 | linearity bench | reltol 1e-3, code set at 12 us with marks, tt and ss_cold | both to the end; 19,730 and 18,558 iterations, 5,635 and 5,455 points |
+| T15 | linearity deck of T14 | a stop at 2 to 20 us | ramp 2,904 iterations and 1,116 points; the code edge at 12 us 854 iterations in 50 ns; hold 12.05 to 20 us 202 |
+
+1. **The code edge from 511 to 512 turned the Newton solution to NaN.** At
+   reltol = 1e-3 (T2), as in mismatch sample 5 at 1e-4 (entry 5.13), the
+   decc bench stopped 0.6 ns into the edge where the falling code lines D0 to
+   D8 reach their level shifters (T3, T4). Slower edges or a larger gmin did
+   not help (T5, T6), and the NaN reaches every node in the same iteration,
+   so ngspice cannot name its source (T7). After the breakpoint at the edge
+   the step grew to about 1 ns, and no smaller step converged from the state
+   reached there, as in the supply ramp (entry 6.2).
+2. **Marking the code edges fixes it.** A zero source (VCMK) puts a time
+   point every 0.1 ns for 10 ns from each code change, so the shifters
+   switch in short steps (T8, T9). The decc bench now runs at reltol = 1e-3
+   with these marks. It reproduces the 1e-4 figures of the whole run at
+   fcde8df. At tt the step is 0.250043 against 0.250045 fF, the range
+   127.786 against 127.787 fF, the DNL 0.000286 LSB in both, the gain
+   19.9493 against 19.9491 mV/fF and the fit residual 0.094 against 0.093
+   steps. At ss_cold the step is 0.269749 against 0.269748 fF, the range
+   137.858 against 137.857 fF and the DNL 0.000310 LSB in both (T12, T13).
+   All six mismatch samples now run to the end, sample 5 included, with DNL
+   0.028 to 0.034 LSB. A run takes a quarter fewer iterations and points.
+   Its CPU time was 1,265 s against 1,635 s at ss_cold, and 1,619 s against
+   1,705 s at tt, where nine runs shared the machine against eight.
+3. **The linearity deck set its code inside the supply ramp.** D9 was a DC
+   source at DVDD from t = 0, so its level shifter flipped partway up the
+   ramp, inside one long step, and at reltol = 1e-3 that step turned to NaN
+   (T10). The deck now sets code 512 at 12 us, after the ramp, with the same
+   0.1 ns marks, and runs at 1e-3 (T14). nl_pct_fs is 0.04331 against
+   0.04293 %FS at 1e-4 (tt) and 0.03147 against 0.03221 (ss_cold), and the
+   gain is unchanged to 0.001 mV/fF. The logic holds code 512 from reset, so
+   in the chain the D9 shifter does flip during the ramp; the chain's ramp
+   carries it at 1e-3 at every corner (entry 6.3).
+4. **The settle bench keeps reltol = 1e-4.** Its figure is the last time an
+   error passes 0.1 % of a step, and no run at 1e-3 was made to compare it.
+   Its first two runs start beside the linearity runs and end before them,
+   so its length delays the chain little.
+5. **Fewer clock marks break the chain.** Marking only the 9 ticks a period
+   at which the logic's outputs change would save about 640 iterations a
+   period, but the chain then stopped at the STB edge of period 1 (T11),
+   which it passes with every tick marked. The chain keeps a mark on every
+   rising clock edge.
+6. **The block benches count their cost.** decc, settle and linearity now
+   print `start_iter_per_us`, `start_points_per_us`, `iter_per_us`,
+   `points_per_us` and `cpu_s_per_us`, from ngspice's counts at their first
+   stored point and at their end. ngspice tests a stop condition only at
+   stored points, so the first count falls at the deck's first stored time
+   (20, 30 and 36 us), not at the end of the reset hold.
+
