@@ -186,10 +186,16 @@ runs at tt, and R14 to R16 from a second reading of the changed plan.
      - High
      - A period is budgeted at 100 s and its counts are recorded in every
        chain run. A search period now takes about 2,600 iterations and
-       96 s at tt with six other runs on the machine, and the chain runs in
-       CI at every corner. CI took 106 min, over its 90 min budget, and the
-       trim bench's six searches stay cut (README, section 5).
-     - ``chain.period_iter``; CI core-minutes in the README.
+       96 s at tt with six other runs on the machine (157 s for the same
+       iterations in the last CI run), and the chain runs in CI at every
+       corner. The decc and linearity benches run at reltol = 1e-3 with
+       their code edges marked, and every DECC bench prints its counts. CI
+       took 91 min (542 core-minutes), one over its 90 min budget, which
+       stays pending; the trim bench's six searches stay cut (README,
+       section 5; design notes, section 7).
+     - ``chain.period_iter``, ``decc.iter_per_us``,
+       ``linearity.iter_per_us``, ``settle.iter_per_us``; CI core-minutes in
+       the README.
    * - C5
      - The PGA ran open loop from tick 15 to tick 17, because Cf reached the
        output only on PH2; its outputs ran toward a rail every period.

@@ -58,9 +58,9 @@ in Icarus through d_cosim (`tb/leycal_ctrl_cosim.sv`).
 
 Every figure below comes from the schematic (no layout exists yet). The table
 is taken from a whole sign-off run of this design (`.ci/run` on a clone of
-main at commit fcde8df, `signoff run signoff/leycal.toml`, the logs of its
+main at commit 8359ac6, `signoff run signoff/leycal.toml`, the logs of its
 runs), at the corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and
-ff_hot (3.6 V, 85 C). The run ended SIGNOFF OPEN with 20 of 23 rows met.
+ff_hot (3.6 V, 85 C). The run ended SIGNOFF OPEN with 21 of 23 rows met.
 The logic and flow rows have no corner.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
@@ -76,9 +76,9 @@ The logic and flow rows have no corner.
 | decc_step | decc.step_ff | 0.2 to 0.5 fF | 0.250 | 0.270 | 0.270 | 0.230 |
 | decc_range | decc.range_ff | >= 100 fF | 127.8 | 137.9 | 137.9 | 117.4 |
 | decc_dnl | decc.dnl_lsb | <= 0.5 LSB | 0.0003 | 0.0003 | 0.0003 | 0.0002 |
-| decc_dnl_mismatch | decc.dnl_lsb, worst of six samples at tt | <= 0.5 LSB | 0.034 (five samples) | | | |
+| decc_dnl_mismatch | decc.dnl_lsb, worst of six samples at tt | <= 0.5 LSB | 0.034 | | | |
 | csa_settling | settle.t_us | <= 4 us | 0.93 | 1.17 | 1.22 | 0.70 |
-| nonlinearity | linearity.nl_pct_fs | <= 0.2 % FS | 0.043 | 0.032 | 0.068 | 0.055 |
+| nonlinearity | linearity.nl_pct_fs | <= 0.2 % FS | 0.043 | 0.031 | 0.065 | 0.054 |
 | logic_bench | logic.failures | 0 | 0 | | | |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | |
 | flow_setup | flow.setup_slack_ns, worst of slow and fast | >= 0 ns | 229.36 | | | |
@@ -90,7 +90,7 @@ The residual is the PGA output after the power-up trim of a 20 fF mismatch,
 referred to the input through a 1 fF step at gain code 31. The decc figures
 are read from every string node mapped to its code through the tree as the
 channel wires it, scaled by the charge measured at codes 0, 511, 512, 513 and
-1023. Their fit residual is 0.093 step at tt, and no code is misrouted. The
+1023. Their fit residual is 0.095 step at tt, and no code is misrouted. The
 DECC step follows the MIM corner (the storage pair is 10 % larger at ss_cold
 and ss_hot and 10 % smaller at ff_hot). The settling time is the later of two
 cases, gain 8 with 10 fF and gain 1 with 60 fF, at code 1023 with both far
@@ -100,9 +100,11 @@ with CDS plus every kT/C term and the reset leak, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
 The chain's search ends at code 592 at tt (586, 586 and 599 at ss_cold,
-ss_hot and ff_hot). Mismatch sample 5 of the decc bench stops at 52.5 us
-(design notes, entry 5.13), and the trim bench's six searches are cut in CI.
-Those rows, the model and the drawn core stand in `signoff/pending`.
+ss_hot and ff_hot). The decc and linearity benches run at reltol = 1e-3 with
+their code edges marked, and reproduce their figures at 1e-4 (design notes,
+section 7); all six decc mismatch samples run to the end. The trim bench's
+six searches are cut in CI. That row, the model and the drawn core stand in
+`signoff/pending`.
 
 The output noise density behind the noise figure is plotted below, before
 and after the CDS weight 4 sin^2(pi f T) with T = 3.75 us, from the noise bench
@@ -136,9 +138,9 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole channel at tt, printing its figures
     make check    # the tests and the whole sign-off, as CI runs them
 
-CI runs the whole channel (chain bench) at every corner, about 40 min each,
-and gives the trim bench 1 min, which its six whole-channel searches never
-meet. `make sim`, `make bench` and `make trim-negative` run through
+CI runs the whole channel (chain bench) at every corner, 50 to 53 min each
+in the last run, and gives the trim bench 1 min, which its six whole-channel
+searches never meet. `make sim`, `make bench` and `make trim-negative` run through
 `build/sim.toml`, a configuration written by the Makefile that includes
 `signoff/leycal.toml` and multiplies every time-out by `PATIENCE` (80 by
 default), so they run the trim search to the end.
@@ -187,7 +189,11 @@ run). They are runs S20 of the design notes, section 6.
 | whole chain | 172 us | 50,875 iterations, 14,307 points, 1,937 s | 48,734 iterations, 1,917 s | 45,871 iterations, 1,715 s | 50,969 iterations, 2,017 s |
 
 A search period therefore costs about 2,600 iterations and 720 points, 96 s
-of CPU at tt on the loaded machine, within its budget of 100 s. Three changes
+of CPU at tt on the loaded machine in S20, within its budget of 100 s. In the
+whole CI run at 8359ac6 the same 2,586 iterations took 157 s at tt (144 to
+170 s at the four corners), with four chain runs and two settle runs on the
+machine; the counts are the same to the iteration, and each iteration cost
+about 62 ms against 38 ms in S20. Three changes
 brought it there from 7,500 iterations and 700 s. The logic's clock is a
 digital source whose rising edges a zero source marks, so the analog solver
 no longer resolves 64 clock edges a period. The supply ramp is marked every
@@ -197,39 +203,50 @@ run at 1e-4 (design notes, section 6). The level shifters' edges now set most
 of a period's points. The 40 s aim, which would let CI fit a 2-core machine,
 is not reached.
 
-A whole sign-off run (`.ci/run` on a clone of main at commit fcde8df, with
-one other ngspice run on the machine for about 16 of its minutes) took 6,383 s of
-wall time (106 min) and ended SIGNOFF OPEN. That is over CI's budget of
-90 min on 8 cores. Its ngspice runs add up to about 663 core-minutes (the sum
-of each run's wall time, one thread each): decc 278, chain 170, linearity
-132, settle 80 and the short benches 3. The flow adds about 4 min on 4 cores
-and the trim bench's six cut searches 3 min each. The runs without the chain
-had all ended 70 min after the start. signoff starts the chain's four runs
-last, 53 to 62 min in, and they take 39 to 45 min under CI's load, so the
-chain sets CI's wall time. The DECC-carrying CDS periods of the run are listed
-below.
+A whole sign-off run (`.ci/run` on a clone of main at commit 8359ac6, with
+no other run on the machine) took 5,464 s of wall time for its test command
+(91 min) and ended SIGNOFF OPEN. That is one minute over CI's budget of
+90 min on 8 cores, which `signoff/pending` lists. Its ngspice runs add up to
+about 542 core-minutes (the sum of each run's wall time, one thread each):
+chain 208, decc 190, settle 73, linearity 67 and the short benches 3. The
+flow adds about 4 min on 4 cores and the trim bench's six cut searches 3 min
+each. signoff starts the chain's four runs last, 37 min in. They took 50 to
+53 min with only the settle runs beside them, against 39 to 45 min under the
+load of the run at fcde8df (106 min, 663 core-minutes). They made the same
+iterations as then, at about 62 ms each against 38 ms in S20, so the chain
+sets CI's wall time and its CPU time varies with the machine. The
+DECC-carrying CDS periods of the run are listed below.
 
 | bench | runs | periods a run | periods in the run |
 |---|---|---|---|
-| decc | 4 corners, 6 mismatch samples | 8 | 9 runs to the end (72); sample 5 stops in period 4 |
+| decc | 4 corners, 6 mismatch samples | 8 | 10 runs to the end (80) |
 | settle | 4 corners | 7 (5 with edges, 2 holds) | 4 runs to the end (28) |
 | linearity | 4 corners | 7 | 4 runs to the end (28) |
 | chain | 4 corners | 21.5 | 4 runs to the end (86) |
 | trim | 6 mismatch samples | about 20 | none, cut at 1 min |
 
-Each DECC bench's `minutes` is above its time under CI's load: decc 90 (28 to
-30 min in the run), settle 60 (18 to 21 min), linearity 120 (31 to 33 min)
-and chain 70 (39 to 45 min, about twice its 29 to 34 min in S20). The trim limit (1 min) is kept short on
-purpose, so that its six searches of about 35 min each stay out of CI while
-its row stays pending. Fitting CI into 90 min needs about 100 fewer
-core-minutes, or the chain started earlier in CI's order. On a 2-core machine
-the same CI would need about six hours, beyond its 120-minute limit.
+Each DECC bench's `minutes` is about twice its slowest run there: decc 60
+(18 to 21 min), linearity 50 (15 to 17 min), settle 40 (17 to 19 min) and
+chain 110 (50 to 53 min). The run itself had chain 70 and settle 60, and
+signoff's patience of three triples every limit. The trim limit (1 min) is kept
+short on purpose, so that its six searches of about 35 min each stay out of
+CI while its row stays pending. On a 2-core machine the same CI would need
+about four and a half hours, beyond its 120-minute limit.
 
-The decc bench prints its own counts. In the run above it took 31,127
-iterations and 9,351 points over 83.5 us at tt (373 iterations and 112 points
-a microsecond, 1,753 s under CI's load) and 30,279 iterations and 9,122 points
-at ss_cold (363 and 109 a microsecond, 1,635 s). The settle and linearity
-decks print no counts, which `signoff/pending` lists.
+The decc, linearity and settle benches print their own counts
+(`start_iter_per_us` and `start_points_per_us` from 0 to their first stored
+point, then `iter_per_us`, `points_per_us` and `cpu_s_per_us`). The run gave
+the figures below, per simulated microsecond after the first stored point
+(decc from 20 us, linearity from 30 us, settle from 36 us).
+
+| bench | reltol | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| decc | 1e-3, code edges marked | 283 iterations, 81 points | 271, 79 | 255, 76 | 274, 80 |
+| linearity | 1e-3, code set at 12 us | 280 iterations, 72 points | 257, 69 | 243, 68 | 266, 71 |
+| settle | 1e-4 | 271 iterations, 85 points | 262, 82 | 253, 80 | 272, 86 |
+
+A decc run at tt took 21,087 iterations and 6,329 points, against 31,127 and
+9,351 at reltol = 1e-4 in the run at fcde8df.
 
 The run times of the short benches are listed below.
 

@@ -285,6 +285,7 @@ table is given below.
    small" at 52.5 us, the tick-2 edge of period 4, where all ten code lines
    switch at once from 511 to 512 and every level of the tree changes its
    path. The cause is not found, and the mismatch row stays pending.
+   (Section 7, entries 1 and 2: the edge is now marked, and sample 5 runs.)
 
 ## 6. Run time, third pass
 
@@ -350,7 +351,8 @@ given below.
 5. **The DECC block benches keep reltol = 1e-4.** A copy of the decc deck at
    1e-3 (tt) stopped at 52.5 us, the tick-2 edge where all ten code lines
    switch from 511 to 512, which mismatch sample 5 of the whole run at 1e-4
-   also fails (entry 5.13).
+   also fails (entry 5.13). Section 7 moves the decc and linearity benches
+   to 1e-3 with their code edges marked.
 6. **The digital clock is checked against tolerance, not against the analog
    clock.** S20 reproduces S17, both with the digital clock. No analog-clock
    chain was run on the changed level shifter, so the bench conventions'
@@ -399,6 +401,7 @@ are `signoff sim` runs of the benches as committed.
 | T13 | decc bench | as T12, ss_cold | to the end; 22,202 iterations, 6,866 points (30,279 and 9,122 at 1e-4) |
 | T14 | linearity bench | reltol 1e-3, code set at 12 us with marks, tt and ss_cold | both to the end; 19,730 and 18,558 iterations, 5,635 and 5,455 points |
 | T15 | linearity deck of T14 | a stop at 2 to 20 us | ramp 2,904 iterations and 1,116 points; the code edge at 12 us 854 iterations in 50 ns; hold 12.05 to 20 us 202 |
+| T16 | `.ci/run` at 8359ac6 | the benches of T12 to T14 with their count stops, no other run on the machine | green, SIGNOFF OPEN, 21 of 23 rows; 5,464 s; 542 core-minutes; decc tt 21,087 iterations and 6,329 points |
 
 1. **The code edge from 511 to 512 turned the Newton solution to NaN.** At
    reltol = 1e-3 (T2), as in mismatch sample 5 at 1e-4 (entry 5.13), the
@@ -445,4 +448,21 @@ are `signoff sim` runs of the benches as committed.
    stored point and at their end. ngspice tests a stop condition only at
    stored points, so the first count falls at the deck's first stored time
    (20, 30 and 36 us), not at the end of the reset hold.
+7. **A stop and resume changes the step sequence.** The committed decc deck
+   stops at its first stored point to count, then resumes. At tt it took
+   21,087 iterations and 6,329 points (T16) against 23,240 and 7,097 without
+   the stop (T12), with the same step, range and DNL and a fit residual of
+   0.095 against 0.094 steps.
+8. **CI took 91 min, one over its budget.** In T16 the decc runs took 18 to
+   21 min, linearity 15 to 17 and settle 17 to 19, and the chain's four runs
+   started 37 min in instead of 53 to 62. They then took 50 to 53 min, with
+   only the two last settle runs beside them, against 39 to 45 min at
+   fcde8df. The chain made the same iterations as in S20, at about 62 ms
+   each against 38 ms, so its CPU time, not its counts, grew. The three
+   attempts on CI's wall time are the chain's clock, marks and tolerance
+   (section 6, 106 min), fewer clock marks (T11, failed), and the block
+   benches at reltol = 1e-3 (this section, 91 min). The chain started when
+   the last two decc samples and the linearity runs ended, so shorter runs
+   of those, or a cheaper chain period (fewer or cheaper level-shifter
+   events, entry 6.7), are the levers left.
 
