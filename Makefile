@@ -9,16 +9,15 @@ BUILD    := build
 CORNER   ?= tt
 PATIENCE ?= 80
 
-# CI keeps the chain and trim benches short (their rows stay pending); the
-# design targets run them through a configuration that multiplies every
-# time-out by PATIENCE.
+# The design targets run through a configuration that multiplies every
+# time-out by PATIENCE, so a loaded machine never cuts a run by hand.
 SIM_CONFIG := $(BUILD)/sim.toml
 
 RTL       := rtl/leycal_ctrl.sv
 COSIM_VVP := $(BUILD)/rtl/leycal_ctrl_cosim.vvp
 LOGIC_VVP := $(BUILD)/rtl/leycal_ctrl_tb.vvp
 
-.PHONY: all setup rtl sim-config sim bench trim-negative logic-bench test check clean
+.PHONY: all setup rtl sim-config sim bench trim-negative trim-beyond logic-bench test check clean
 
 all: rtl
 
@@ -64,9 +63,12 @@ sim: setup rtl sim-config
 bench: setup rtl sim-config
 	$(SIGNOFF) sim $(SIM_CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# The trim search at -20 fF, kept out of CI for its run time
+# The whole channel at -20 fF and at +150 fF, beyond the DECC's range
 trim-negative: setup rtl sim-config
-	LEYCAL_TRIM_MISMATCH_FF=-20 $(SIGNOFF) sim $(SIM_CONFIG) trim --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(SIM_CONFIG) chain --corner $(CORNER) --samples 0 --at cmis=-20f
+
+trim-beyond: setup rtl sim-config
+	$(SIGNOFF) sim $(SIM_CONFIG) chain --corner $(CORNER) --samples 0 --at cmis=150f
 
 # ------------------------------------------------------------------ checks
 

@@ -71,12 +71,30 @@ def residual_ff(v0, v1, added_ff=1.0):
     return abs(v0 / (v1 - v0)) * added_ff
 
 
-def residual_steps(v_code, v_next):
-    """Residual after the trim in DECC steps, from the outputs at k* and k*+1."""
-    _finite(v_code, v_next)
-    if v_code == v_next:
-        raise MeasureError("codes k* and k*+1 give the same output")
-    return abs(v_code) / abs(v_code - v_next)
+def search_step(reads, final_code):
+    """Output step of one code from two reads of the search one code apart.
+
+    reads maps a code to the output read with it while srch was high. Both
+    reads carry the same half-step shift, so their difference is one step.
+    Of the pairs, the one nearest the final code is taken.
+    """
+    pairs = [code for code in reads if code + 1 in reads]
+    if not pairs:
+        raise MeasureError(f"no two search reads one code apart (codes {sorted(reads)})")
+    lower = min(pairs, key=lambda code: (max(abs(code - final_code), abs(code + 1 - final_code)), code))
+    _finite(reads[lower], reads[lower + 1])
+    step = abs(reads[lower] - reads[lower + 1])
+    if step == 0:
+        raise MeasureError(f"codes {lower} and {lower + 1} give the same output")
+    return step, lower
+
+
+def residual_steps(residuals_ff, step_ff):
+    """The worst residual over the gain codes, in DECC steps."""
+    _finite(step_ff, *residuals_ff)
+    if not residuals_ff or step_ff <= 0:
+        raise MeasureError("no residual or no step")
+    return max(residuals_ff) / step_ff
 
 
 def mean_current_ua(time, current, start, stop):

@@ -38,26 +38,56 @@ def differential(table, plus, minus):
 
 # ---------------------------------------------------------------- benches
 
+CHAIN_READS = {"v0_g31": 17, "v1_g31": 18, "v0_g0": 19, "v1_g0": 20}    # read: period
+CHAIN_SEARCH_PERIODS = range(17)
+READ_TICK = 29.9
+
+
 def chain(folder):
-    """Residual after the power-up trim, analog current and final code."""
+    """Residual after the power-up trim at gain codes 31 and 0, analog current and final code.
+
+    The step comes from the search's own reads, so a gain-0 residual is never
+    judged against the gain-31 step.
+    """
     table = measure.read_table(folder / "chain.txt")
     time = table["time"]
     dvdd = measure.column(table, "v(dvdd)")[-1]
     output = differential(table, "v(xafe.pga_outp)", "v(xafe.pga_outn)")
+    srch = measure.column(table, "v(lg_srch)")
 
-    read_v0 = period_time(17, 29.9)
-    read_v1 = period_time(18, 29.9)
-    if measure.sample(time, measure.column(table, "v(lg_srch)"), read_v0) > dvdd / 2:
+    def read(period):
+        return measure.sample(time, output, period_time(period, READ_TICK))
+
+    if measure.sample(time, srch, period_time(CHAIN_READS["v0_g31"], READ_TICK)) > dvdd / 2:
         raise MeasureError("the search had not finished by period 17")
-    v0 = measure.sample(time, output, read_v0)
-    v1 = measure.sample(time, output, read_v1)
+    reads = {name: read(period) for name, period in CHAIN_READS.items()}
+    code = code_from_bits(table, period_time(CHAIN_READS["v0_g31"], READ_TICK), dvdd / 2)
+    if code_from_bits(table, period_time(CHAIN_READS["v1_g0"], READ_TICK), dvdd / 2) != code:
+        raise MeasureError("the code moved after the search")
+
+    search = {}
+    for period in CHAIN_SEARCH_PERIODS:
+        at = period_time(period, READ_TICK)
+        if measure.sample(time, srch, at) > dvdd / 2:
+            search[code_from_bits(table, at, dvdd / 2)] = read(period)
+    step_v, lower = measure.search_step(search, code)
+
+    gain31 = reads["v1_g31"] - reads["v0_g31"]
+    step_ff = step_v / abs(gain31)
+    residual31 = measure.residual_ff(reads["v0_g31"], reads["v1_g31"])
+    residual0 = measure.residual_ff(reads["v0_g0"], reads["v1_g0"])
     supply = -(measure.column(table, "i(vavdd)") + measure.column(table, "i(vvexc)"))
     return {
-        "residual_ff": measure.residual_ff(v0, v1),
+        "residual_ff": residual31,
+        "residual_steps": measure.residual_steps([residual31, residual0], step_ff),
+        "residual_g0_ff": residual0,
+        "step_ff": step_ff,
+        "step_codes": lower,
         "i_analog_ua": measure.mean_current_ua(time, supply, period_time(17, 0), period_time(19, 0)),
-        "code": code_from_bits(table, read_v0, dvdd / 2),
-        "v0_mv": v0 * 1e3,
-        "gain_mv_per_ff": (v1 - v0) * 1e3,
+        "code": code,
+        "v0_mv": reads["v0_g31"] * 1e3,
+        "gain_mv_per_ff": gain31 * 1e3,
+        "gain_g0_mv_per_ff": (reads["v1_g0"] - reads["v0_g0"]) * 1e3,
         **chain_cost(folder / "run.log"),
     }
 
@@ -97,6 +127,11 @@ def chain_cost(log):
     figures["period_iter"] = period["iterations_per_us"] * period_us
     figures["period_cpu_s"] = period["cpu_s_per_us"] * period_us
     figures["search_cpu_s_per_period"] = search["cpu_s_per_us"] * period_us
+    figures["search_iter_per_period"] = search["iterations_per_us"] * period_us
+    whole = runcost.window(marks, "start", "end")
+    figures["total_iter"] = whole["iterations_per_us"] * whole["span_us"]
+    figures["total_points"] = whole["points_per_us"] * whole["span_us"]
+    figures["total_cpu_s"] = whole["cpu_s_per_us"] * whole["span_us"]
     return figures
 
 

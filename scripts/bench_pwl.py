@@ -259,8 +259,56 @@ def ramp_marks():
     return [wrap("RMP", "ramp_marks", points), "RRMP       ramp_marks 0 1k"]
 
 
+# ---------------------------------------------------------------- chain
+
+CHAIN_PERIODS = 21
+CHAIN_SIGNAL_FF = {18: 1, 19: 0, 20: 1}     # period: signal from its tick 4
+CHAIN_GAIN_ZERO = 19                        # the gain pin falls to 0 at tick 2
+CHAIN_MARK = 0.2e-9
+CHAIN_MARK_SPAN = 4e-9
+
+
+def chain_ramp_marks():
+    """Time points between those of the channel's VRMP, so the chain's ramp is marked every 25 ns.
+
+    On trap the ramp stopped at ss_cold with 50 ns marks (kit notes, cost of
+    the whole channel).
+    """
+    points = ["0 0"] + [f"{(index + 0.5) * RAMP_MARK * 1e9:g}n 0" for index in range(round(RAMP_END / RAMP_MARK))]
+    return [wrap("RMP2", "ramp_marks2", points), "RRMP2      ramp_marks2 0 1k"]
+
+
+def chain_code_marks():
+    """Time points every 0.2 ns for 4 ns from the clock edge that starts tick 2 of every period.
+
+    The code lines switch there. Without the marks the whole channel with
+    mismatch stopped with "timestep too small" at a code change.
+    """
+    span = round(CHAIN_MARK_SPAN / CHAIN_MARK)
+    points = [f"{index * CHAIN_MARK * 1e9:.1f}n 0" for index in range(span + 1)] + [f"{PERIOD * 1e9:g}n 0"]
+    first = at(0, 2) + (CLOCK_FIRST - 12e-6)
+    return [wrap("CMK", "code_marks", points) + f" td={us(first)} r=0", "RCMK       code_marks 0 1k"]
+
+
+def chain_stimulus():
+    """Gain pin at 31 until period 19, then 0, and 1 fF of signal in periods 18 and 20.
+
+    The gain pin falls on the clock edge of tick 2, inside the code marks, so
+    the gain lines' shifters switch in short steps as the code lines do.
+    """
+    gain_at = at(CHAIN_GAIN_ZERO, 2) + (CLOCK_FIRST - 12e-6) - 1e-9
+    gain = wrap("GAIN", "gain_src", ["0 0", "10u {dvdd}", f"{us(gain_at)} {{dvdd}}", f"{us(gain_at + EDGE)} 0"])
+    points, level = ["0 0"], 0
+    for period, value in sorted(CHAIN_SIGNAL_FF.items()):
+        start = at(period, 4)
+        points += [f"{us(start - 0.1e-6)} {level:g}", f"{us(start)} {value:g}"]
+        level = value
+    return [gain, wrap("DCS", "DCS", points)]
+
+
 def chain():
-    return clock() + [".options reltol=1e-3"]
+    return (clock() + chain_ramp_marks() + chain_code_marks() + chain_stimulus()
+            + [".options method=trap reltol=1e-3"])
 
 
 def clock_table():

@@ -8,12 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from leycal import trim
 
 ROOT = Path(__file__).parent.parent
 CHAIN = ROOT / "tb" / "chain.sp"
 TABLE = ROOT / "tb" / "clock.txt"
-CHAIN_END = 172e-6
+CHAIN_END = 188e-6
 CHANNEL = ROOT / "tb" / "channel.sp"
 
 
@@ -78,10 +77,9 @@ def test_logic_acts_on_rising_edges_only():
         assert "posedge clk" in event and "negedge clk" not in event
 
 
-def test_clock_outlasts_the_chain_and_the_trim_search():
-    last = edges()[-1][0]
-    assert last > CHAIN_END
-    assert last > trim.SEARCH_END
+def test_clock_outlasts_the_chain():
+    assert edges()[-1][0] > CHAIN_END
+    assert "tran 10n 188u" in CHAIN.read_text()
 
 
 def test_ramp_marks_stop_with_the_supply_ramp():
@@ -93,12 +91,41 @@ def test_ramp_marks_stop_with_the_supply_ramp():
     assert times[-1] == pytest.approx(12e-6)
 
 
-def test_trim_search_deck_carries_the_digital_clock(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    deck = trim.search_deck(20, tmp_path)
-    assert "d_source" in deck and "VBRK" in deck
-    assert "tb/channel.sp" in deck
-    assert ".options reltol=1e-3" in deck
-    assert "$ROOT" not in deck
-    assert "VCLK" not in deck
+def pwl_times(name):
+    text = CHAIN.read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith(name))
+    return line, [float(word[:-1]) * 1e-6 if word.endswith("u") else float(word[:-1]) * 1e-9
+                  for word in re.search(r"pwl\((.*?)\)", line)[1].split()[0::2] if word not in ("0",)]
+
+
+def test_code_marks_start_at_every_tick_2_edge():
+    line, times = pwl_times("VCMK")
+    assert "td=20.502u r=0" in line
+    assert times[1] == pytest.approx(0.2e-9)
+    assert times[-2] == pytest.approx(4e-9)
+    assert times[-1] == pytest.approx(8e-6)
+    rising = [time for time, level in edges() if level == "1s"]
+    assert any(time == pytest.approx(20.502e-6, abs=1e-12) for time in rising)
+
+
+def test_chain_ramp_is_marked_every_25ns():
+    _, chain_times = pwl_times("VRMP2")
+    text = CHANNEL.read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith("VRMP"))
+    channel_times = [float(word[:-1]) * 1e-9 for word in re.search(r"pwl\((.*)\)", line)[1].split()[0::2] if word != "0"]
+    every = sorted(chain_times + channel_times)
+    assert all(b - a == pytest.approx(25e-9) for a, b in zip(every, every[1:]))
+    assert every[-1] == pytest.approx(12e-6)
+
+
+def test_gain_pin_and_signal_schedule():
+    _, gain = pwl_times("VGAIN")
+    assert gain[-2] == pytest.approx(172.501e-6) and gain[-1] == pytest.approx(172.503e-6)
+    line, _ = pwl_times("VDCS")
+    points = re.search(r"pwl\((.*?)\)", line)[1].split()
+    levels = dict(zip(points[0::2], points[1::2]))
+    assert levels["165.000u"] == "1" and levels["173.000u"] == "0" and levels["181.000u"] == "1"
+
+
+def test_chain_runs_on_trap():
+    assert ".options method=trap reltol=1e-3" in CHAIN.read_text()

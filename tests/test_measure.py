@@ -48,11 +48,27 @@ def test_residual_ff_rejects_no_step_and_nan():
         measure.residual_ff(float("nan"), 0.01)
 
 
-def test_residual_steps_known_values():
-    assert measure.residual_steps(0.010, -0.030) == pytest.approx(0.25)
-    assert measure.residual_steps(-0.030, 0.010) == pytest.approx(0.75)
+def test_search_step_takes_the_pair_nearest_the_final_code():
+    reads = {512: 3.0, 591: 0.060, 592: 0.020, 600: -1.5, 601: -1.54}
+    assert measure.search_step(reads, 592) == (pytest.approx(0.040), 591)
+    reads = {592: 0.020, 593: -0.020, 300: 9.0, 301: 8.9}
+    assert measure.search_step(reads, 592) == (pytest.approx(0.040), 592)
+
+
+def test_search_step_without_a_pair_fails():
     with pytest.raises(MeasureError):
-        measure.residual_steps(0.02, 0.02)
+        measure.search_step({590: 0.1, 592: 0.02}, 592)
+    with pytest.raises(MeasureError):
+        measure.search_step({591: 0.02, 592: 0.02}, 592)
+
+
+def test_residual_steps_takes_the_worse_gain():
+    assert measure.residual_steps([0.05, 0.2], 0.25) == pytest.approx(0.8)
+    assert measure.residual_steps([0.2, 0.05], 0.25) == pytest.approx(0.8)
+    with pytest.raises(MeasureError):
+        measure.residual_steps([0.1], 0.0)
+    with pytest.raises(MeasureError):
+        measure.residual_steps([float("nan")], 0.25)
 
 
 def test_mean_current():

@@ -36,37 +36,93 @@ def bench_counts(path, end):
 
 # ---------------------------------------------------------------- chain
 
-def chain_table(path, v0, v1, code, srch_low_at=150e-6):
-    time = np.linspace(0, 172e-6, 17201)
-    output = np.where(time < post.period_time(18, 0), v0, v1)
+# Codes of a search toward 592: three settle periods at 512, bits 9 to 1, then
+# bit 0 by three votes at 591 and the final check by three at 592.
+SEARCH_UP = [512] * 4 + [768, 640, 576, 608, 592, 584, 588, 590] + [591] * 3 + [592] * 2
+SEARCH_DOWN = [512] * 4 + [768, 640, 576, 608, 592, 600, 596, 594] + [593] * 3 + [592] * 2
+
+
+def chain_table(path, final=592, search=SEARCH_UP, residual_ff=(0.01, 0.01), step_ff=0.25,
+                gain_v_per_ff=(0.16, 0.02), srch_low_at=None):
+    """A channel whose output is G (residual - step (k - k*) + half a step while srch + signal).
+
+    residual_ff and gain_v_per_ff are given at gain codes 31 and 0.
+    """
+    time = np.linspace(0, 188e-6, 18801)
+    codes = np.full(time.size, final)
+    for period, code in enumerate(search):
+        codes[time >= post.period_time(period, 2)] = code
+    codes[time >= post.period_time(len(search), 2)] = final
+    done_at = post.period_time(len(search), 2) if srch_low_at is None else srch_low_at
+    srch = time < done_at
+    gain_zero = time >= post.period_time(19, 2)
+    signal = np.where((time >= post.period_time(18, 4)) & (time < post.period_time(19, 4)), 1.0, 0.0)
+    signal[time >= post.period_time(20, 4)] = 1.0
+    gain = np.where(gain_zero, gain_v_per_ff[1], gain_v_per_ff[0])
+    residual = np.where(gain_zero, residual_ff[1], residual_ff[0])
+    output = gain * (residual - step_ff * (codes - final) + np.where(srch, step_ff / 2, 0) + signal)
     columns = {
         "time": time,
         "v(xafe.pga_outp)": 1.65 + output / 2,
         "v(xafe.pga_outn)": 1.65 - output / 2,
         "i(vavdd)": np.full(time.size, -200e-6),
         "i(vvexc)": np.full(time.size, -12e-6),
-        "v(lg_srch)": np.where(time < srch_low_at, 1.2, 0.0),
+        "v(lg_srch)": np.where(srch, 1.2, 0.0),
         "v(dvdd)": np.full(time.size, 1.2),
     }
     for bit in range(10):
-        columns[f"v(lg_d{bit})"] = np.full(time.size, 1.2 * ((code >> bit) & 1))
+        columns[f"v(lg_d{bit})"] = 1.2 * ((codes >> bit) & 1)
     write_table(path / "chain.txt", columns)
     write_counts(path, [("ramp", 12e-6, 60, 2400, 1200), ("mark0", 20e-6, 68, 2800, 1400),
                         ("mark1", 68e-6, 548, 20800, 7400), ("mark2", 76e-6, 628, 23800, 8400),
-                        ("mark3", 156e-6, 1428, 53800, 18400), ("end", 172e-6, 1588, 59800, 20400)])
+                        ("mark3", 156e-6, 1428, 53800, 18400), ("end", 188e-6, 1748, 65800, 22400)])
 
 
 def test_chain_figures(tmp_path):
-    chain_table(tmp_path, 0.004, 0.164, 592)
+    chain_table(tmp_path, residual_ff=(0.025, 0.025))
     figures = post.chain(tmp_path)
     assert figures["residual_ff"] == pytest.approx(0.025, rel=1e-6)
+    assert figures["residual_g0_ff"] == pytest.approx(0.025, rel=1e-6)
+    assert figures["step_ff"] == pytest.approx(0.25, rel=1e-6)
+    assert figures["residual_steps"] == pytest.approx(0.1, rel=1e-6)
     assert figures["i_analog_ua"] == pytest.approx(212, rel=1e-6)
     assert figures["code"] == 592
     assert figures["gain_mv_per_ff"] == pytest.approx(160)
+    assert figures["gain_g0_mv_per_ff"] == pytest.approx(20)
+
+
+@pytest.mark.parametrize("search, lower", [(SEARCH_UP, 591), (SEARCH_DOWN, 592)])
+def test_chain_step_from_search_reads_in_both_orders(tmp_path, search, lower):
+    chain_table(tmp_path, search=search, residual_ff=(0.1, 0.1), step_ff=0.3)
+    figures = post.chain(tmp_path)
+    assert figures["step_codes"] == lower
+    assert figures["step_ff"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["residual_steps"] == pytest.approx(0.1 / 0.3, rel=1e-6)
+
+
+def test_chain_gain_zero_residual_has_its_own_step(tmp_path):
+    # Four steps off at gain 0 read against the gain-31 step would give 0.5.
+    chain_table(tmp_path, residual_ff=(0.02, 1.0), step_ff=0.25, gain_v_per_ff=(0.16, 0.02))
+    figures = post.chain(tmp_path)
+    assert figures["residual_g0_ff"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["residual_steps"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_chain_worst_gain_in_either_order(tmp_path):
+    chain_table(tmp_path, residual_ff=(0.2, 0.05))
+    assert post.chain(tmp_path)["residual_steps"] == pytest.approx(0.8, rel=1e-6)
+    chain_table(tmp_path, residual_ff=(0.05, 0.2))
+    assert post.chain(tmp_path)["residual_steps"] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_chain_without_a_code_pair_fails(tmp_path):
+    chain_table(tmp_path, search=[512] * 4 + [768, 640, 576, 608, 592, 584, 588, 590] + [594] * 5)
+    with pytest.raises(MeasureError, match="one code apart"):
+        post.chain(tmp_path)
 
 
 def test_chain_cost_counts(tmp_path):
-    chain_table(tmp_path, 0.0, 0.02, 591)
+    chain_table(tmp_path)
     figures = post.chain(tmp_path)
     assert figures["ramp_points_per_us"] == pytest.approx(100)
     assert figures["hold_iter_per_us"] == pytest.approx(50)
@@ -74,22 +130,23 @@ def test_chain_cost_counts(tmp_path):
     assert figures["period_points"] == pytest.approx(1000)
     assert figures["period_cpu_s"] == pytest.approx(80)
     assert figures["search_cpu_s_per_period"] == pytest.approx(80)
+    assert figures["total_iter"] == pytest.approx(65800)
 
 
 def test_chain_without_cost_marks_fails(tmp_path):
-    chain_table(tmp_path, 0.0, 0.02, 591)
+    chain_table(tmp_path)
     (tmp_path / "run.log").write_text("Circuit: * chain\n")
     with pytest.raises(MeasureError):
         post.chain(tmp_path)
 
 
 def test_chain_negative_residual(tmp_path):
-    chain_table(tmp_path, -0.040, 0.120, 591)
+    chain_table(tmp_path, residual_ff=(-0.25, -0.25))
     assert post.chain(tmp_path)["residual_ff"] == pytest.approx(0.25)
 
 
 def test_chain_unfinished_search_fails(tmp_path):
-    chain_table(tmp_path, 0.004, 0.164, 592, srch_low_at=170e-6)
+    chain_table(tmp_path, srch_low_at=post.period_time(18, 2))
     with pytest.raises(MeasureError):
         post.chain(tmp_path)
 
