@@ -91,6 +91,24 @@ def mean_current_ua(time, current, start, stop):
 
 # ---------------------------------------------------------------- DECC
 
+def step_errors(levels):
+    """Mean step, DNL and INL of a level a code, in steps; the INL against the endpoint line.
+
+    dnl[k] belongs to the step from code k to code k + 1. A level that falls
+    with the code has a negative mean step, and the same DNL and INL.
+    """
+    levels = np.asarray(levels, float)
+    _finite(levels)
+    if levels.size < 3:
+        raise MeasureError("too few codes")
+    step = (levels[-1] - levels[0]) / (levels.size - 1)
+    if step == 0:
+        raise MeasureError("the first and last codes give the same level")
+    dnl = np.diff(levels) / step - 1.0
+    inl = (levels - (levels[0] + step * np.arange(levels.size))) / step
+    return float(step), dnl, inl
+
+
 def decc_figures(taps, vref, charge_factor_ff_per_v, fit_residual_ff=None):
     """Step, range and DNL of the DECC from the tap voltage of every code.
 
@@ -103,15 +121,11 @@ def decc_figures(taps, vref, charge_factor_ff_per_v, fit_residual_ff=None):
     if taps.size < 3:
         raise MeasureError("too few taps")
     ceq = charge_factor_ff_per_v * (vref - taps)
-    steps = -np.diff(ceq)
-    step = (ceq[0] - ceq[-1]) / (taps.size - 1)
+    step, dnl, inl = step_errors(-ceq)
     if step <= 0:
         raise MeasureError("the DECC does not fall with the code")
-    dnl = steps / step - 1.0
-    line = ceq[0] - step * np.arange(taps.size)
-    inl = (ceq - line) / step
     figures = {
-        "step_ff": float(step),
+        "step_ff": step,
         "range_ff": float(min(abs(ceq[0]), abs(ceq[-1]))),
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "inl_lsb": float(np.max(np.abs(inl))),

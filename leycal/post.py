@@ -183,6 +183,90 @@ def decc(folder, afe="netlist/leycal_afe.sp", leaves="netlist"):
     return figures
 
 
+# ---------------------------------------------------------------- DNL at DC
+
+DNL_NODES = "dnl_nodes.txt"
+NODE_LINE = re.compile(r"\s*(\S+)\s*=\s*(\S+)\s*")
+DNL_SUPPLY = "vvexc#branch"
+
+
+def read_nodes(path):
+    """{name in lower case: value} of every vector of one operating point, from ngspice's 'print all'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = NODE_LINE.fullmatch(line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: not a 'name = value' line: {line.strip()[:80]}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {match[2]}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {match[1]} is {match[2]}")
+        name = match[1].lower()
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} appears twice")
+        values[name] = value
+    if not values:
+        raise MeasureError(f"{path}: no values")
+    return values
+
+
+def node_code(nodes, tree, supply="avdd"):
+    """The code on the tree's gate lines, each line high above half the supply; complements must agree."""
+    if supply not in nodes:
+        raise MeasureError(f"no node {supply} for the code lines' levels")
+    half = nodes[supply] / 2
+    bits = {}
+    for gate, (bit, inverted) in sorted(tree.lines.items()):
+        if gate not in nodes:
+            raise MeasureError(f"no node {gate} for code bit {bit}")
+        level = (nodes[gate] > half) ^ bool(inverted)
+        if bits.setdefault(bit, level) != level:
+            raise MeasureError(f"the lines of code bit {bit} are not complementary")
+    return sum(int(level) << bit for bit, level in bits.items())
+
+
+def dnl(folder, afe="netlist/leycal_afe.sp", leaves="netlist"):
+    """DNL of the DECC over every code, from the string nodes at the DC operating point through the tree as wired.
+
+    dnl_code is the code whose step from the code below is the worst. The tap
+    offset is the tap's voltage less that of the node that the deck's code
+    selects: the tree carries no DC current, so it is about zero.
+    """
+    path = folder / DNL_NODES
+    nodes = read_nodes(path)
+    route, tree = decoder.decode_all(afe, leaves)
+    missing = [net for net in tree.string if net not in nodes]
+    if missing:
+        raise MeasureError(f"{path}: {len(missing)} of the {len(tree.string)} string nodes missing, "
+                           f"first {missing[0]}")
+    for net in (tree.tap, DNL_SUPPLY):
+        if net not in nodes:
+            raise MeasureError(f"{path}: no {net}")
+    string = np.array([nodes[net] for net in tree.string])
+    step, errors, integral = measure.step_errors(string[route])
+    if step <= 0:
+        raise MeasureError("the string nodes do not rise with the code")
+    code = node_code(nodes, tree)
+    return {
+        "dnl_lsb": float(np.max(np.abs(errors))),
+        "inl_lsb": float(np.max(np.abs(integral))),
+        "dnl_code": int(np.argmax(np.abs(errors))) + 1,
+        "step_mv": step * 1e3,
+        "codes_misrouted": int(np.sum(np.array(route) != np.arange(len(route)))),
+        "code": code,
+        "tap_offset_uv": (nodes[tree.tap] - string[route[code]]) * 1e6,
+        "i_vexc_ua": -nodes[DNL_SUPPLY] * 1e6,
+        **runcost.read_op(folder / "run.log"),
+    }
+
+
 SETTLE_CASES = {"gain8": (2, 31), "gain1": (5, 0)}     # measured period, gain code
 SETTLE_HOLD = 8e-6
 SETTLE_TOLERANCE = 1e-3
@@ -297,7 +381,7 @@ def worst(*values):
     return max(values)
 
 
-BENCHES = {"chain": chain, "decc": decc, "settle": settle, "linearity": linearity}
+BENCHES = {"chain": chain, "decc": decc, "dnl": dnl, "settle": settle, "linearity": linearity}
 
 
 def main(argv=None):

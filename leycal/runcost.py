@@ -52,6 +52,37 @@ def read_marks(path):
     return marks
 
 
+OP_FIELDS = {
+    "op_cpu_s": re.compile(r"^Total analysis time \(seconds\) = (\S+)"),
+    "op_iterations": re.compile(r"^Total iterations = (\d+)"),
+}
+OP_FALLBACK = re.compile(r"Transient op started|Transient op finished")
+
+
+def read_op(path):
+    """CPU seconds and Newton iterations of an operating point, from 'rusage time totiter'.
+
+    An operating point that ngspice found only by its transient fallback is
+    not a DC solution, and fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if OP_FALLBACK.search(text):
+        raise MeasureError(f"{path}: the operating point came from ngspice's transient fallback")
+    counts = {}
+    for line in text.splitlines():
+        for field, pattern in OP_FIELDS.items():
+            found = pattern.match(line.strip())
+            if found and field not in counts:
+                counts[field] = float(found[1])
+    missing = [field for field in OP_FIELDS if field not in counts]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)} (the deck prints 'rusage time totiter')")
+    return counts
+
+
 def window(marks, first, last):
     """Counts between two named marks, per simulated microsecond."""
     names = [mark["name"] for mark in marks]

@@ -187,24 +187,32 @@ def code_source(bit, codes):
     return wrap(f"d{bit}", f"drv_d{bit}", points)
 
 
+# The string nodes of the channel: xafe.xdac.sK inside decc_dac, except node
+# 512 (VREF) and 513 (VREF1), which are channel nets, and 1024 (VEXC). Node 0
+# is VSS, the ground. The decks loop over K rather than list the 1,024 names.
+STRING_NETS = {512: "xafe.vref", 513: "xafe.vref1", 1024: "vexc"}
+STRING_LOOP = ["let k = 1", "repeat 1023", "  if k < 512 | k > 513"]
+STRING_LOOP_END = ["  end", "  let k = k + 1", "end"]
+
+
 def string_node(k):
-    return {512: "xafe.vref", 513: "xafe.vref1", 1024: "vexc"}.get(k, f"xafe.xdac.s{k}")
-
-
-def decc_taps():
-    """Every string node at the end of the transient, written as tapN = volts."""
-    lines = ["set numdgt=10", "let last = length(time) - 1"]
-    for k in range(1, 1025):
-        lines.append(f"let tap{k} = v({string_node(k)})[last]")
-    for start in range(1, 1025, 32):
-        names = " ".join(f"tap{k}" for k in range(start, start + 32))
-        lines.append(f"print {names} {'>' if start == 1 else '>>'} decc_taps.txt")
-    return lines
+    return STRING_NETS.get(k, f"xafe.xdac.s{k}")
 
 
 def decc_saves():
-    return ["save " + " ".join(f"v({string_node(k)})" for k in range(start, min(start + 16, 1025)))
-            for start in range(1, 1025, 16)]
+    """Saves every string node, so that its last value can be read after the transient."""
+    return (STRING_LOOP + ["    save v(xafe.xdac.s$&k)"] + STRING_LOOP_END
+            + ["save " + " ".join(f"v({net})" for net in STRING_NETS.values())])
+
+
+def decc_taps():
+    """Every string node at the end of the transient, written as tapK = volts, K from 1 to 1024."""
+    ends = " ".join(f"tap{k}" for k in STRING_NETS)
+    return (["set numdgt=10", "let last = length(time) - 1"]
+            + [f"let tap{k} = v({net})[last]" for k, net in STRING_NETS.items()]
+            + [f"print {ends} > decc_taps.txt"]
+            + STRING_LOOP + ["    let tap$&k = v(xafe.xdac.s$&k)[last]", "    print tap$&k >> decc_taps.txt"]
+            + STRING_LOOP_END)
 
 
 def counted_run(start, end):

@@ -4,8 +4,11 @@
 
 import importlib.util
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from leycal import post
@@ -131,13 +134,42 @@ def test_run_covers_every_read(deck):
 
 # ---------------------------------------------------------------- string nodes
 
-def test_deck_prints_the_traced_string(deck):
-    printed = dict(re.findall(r"^let tap(\d+) = v\((\S+)\)\[last\]$", deck, re.M))
-    assert len(printed) == 1024
+def test_deck_loops_over_the_traced_string(deck):
+    generator = load_generator()
     for k in range(1, 1025):
         net = post.decc_tap_net(k)
-        assert printed[str(k)] == (net if k == 1024 else f"xafe.{net}")
-    assert "> decc_taps.txt" in deck
+        named = net if k == 1024 else f"xafe.{net}"
+        assert generator.string_node(k) == named
+        if k in generator.STRING_NETS:
+            assert f"let tap{k} = v({named})[last]" in deck
+    assert "print tap512 tap513 tap1024 > decc_taps.txt" in deck
+    assert "print tap$&k >> decc_taps.txt" in deck
+    # no list of the 1,024 names
+    assert len(deck.splitlines()) < 300
+
+
+def stand_in_channel(resistance):
+    """A string with the channel's net names (xafe.xdac.sK, xafe.vref, xafe.vref1, vexc), one resistance a unit."""
+    def net(k):
+        return {0: "VSS", 512: "VREF", 513: "VREF1", 1024: "VEXC"}.get(k, f"s{k}")
+
+    lines = ["* stand-in channel", "V1 vexc 0 2.5", ".subckt dac VEXC VSS VREF VREF1"]
+    lines += [f"R{k} {net(k + 1)} {net(k)} {ohms:g}" for k, ohms in enumerate(resistance)]
+    lines += [".ends dac", ".subckt afe VEXC", "Xdac VEXC 0 VREF VREF1 dac", ".ends afe", "Xafe vexc afe"]
+    return lines
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_loops_write_every_string_node(tmp_path):
+    generator = load_generator()
+    resistance = 200 + np.arange(1024) % 7
+    control = [".control", *generator.decc_saves(), "tran 1n 10n", *generator.decc_taps(), ".endc", ".end"]
+    (tmp_path / "taps.sp").write_text("\n".join(stand_in_channel(resistance) + control) + "\n")
+    done = subprocess.run(["ngspice", "-b", "taps.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    nodes = post.read_taps(tmp_path / "decc_taps.txt")
+    expected = 2.5 * np.concatenate(([0.0], np.cumsum(resistance))) / np.sum(resistance)
+    assert np.max(np.abs(nodes - expected)) < 1e-9
 
 
 # ---------------------------------------------------------------- code marks
