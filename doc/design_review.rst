@@ -203,3 +203,95 @@ runs at tt, and R14 to R16 from a second reading of the changed plan.
      - Cf's output switches close on PH1B, when the PGA takes its
        reference.
      - ``settle.pga_headroom_gain8_v``; design notes, entry 4.7.
+   * - R17
+     - CI took 91 min on 8 cores (542 core-minutes) with the trim bench cut
+       at 1 min. The six trim searches with mismatch, the model bench and
+       the extracted core would add about 330 core-minutes, past the 90 min
+       budget and beyond any 2-core machine.
+     - High
+     - DNL from a DC bench (R23), the trim rows read from the chain (R18),
+       the whole-channel rows started first (R21), and a cheaper search
+       period (trap, marks, R25 and R26).
+     - The ledger of the whole CI run in the README, section 5.
+   * - R18
+     - ``trim_residual`` was never measured. The trim bench paid a check
+       deck of about 8 periods a sample after its search, and CI gave it
+       1 min.
+     - Medium
+     - The chain carries the row in its six mismatch samples. The trim
+       command bench and its check deck are gone, and ``make
+       trim-negative`` runs the chain at -20 fF.
+     - Row ``trim_residual`` (``chain.residual_steps``), six samples in CI.
+   * - R19
+     - At gain 0 the residual had no step of its own. Once done, the code is
+       frozen and only the gain moves, so a gain-0 output read over the
+       gain-31 step reads 8 times low (4 steps off read as 0.50).
+     - High
+     - After the gain-31 reads the gain pin falls to 0 at tick 2 of period
+       19, the signal returns to 0 for V0 and to +1 fF for V1 in period 20
+       (188 us in all). Each gain's residual is its own V0/(V1 - V0) in fF,
+       and the worse one is divided by the step in fF.
+     - ``tests/test_post.py`` (a gain-0 output 4 steps off must read 4
+       steps); ``chain.residual_g0_ff``.
+   * - R20
+     - The search's reads sit half a step from the final read, because srch
+       puts INP's half on VREF1. Pairing V0(k*) with Vs(k*+1) doubles the
+       figure, and pairing it with Vs(k*-1) shrinks it by a third.
+     - Medium
+     - The step comes only from two srch-high reads of the search one code
+       apart (the vote code and the check code), found from the saved code
+       bits. No such pair fails the bench.
+     - ``tests/test_post.py`` and ``tests/test_measure.py``, with the check
+       above and below the vote code, and a search with no pair;
+       ``chain.step_ff``, ``chain.step_codes``.
+   * - R21
+     - The chains set CI's wall time, not the total. Ten chain runs on 8
+       cores run in two waves, and the chain rows came after decc,
+       linearity and settle (37 min in).
+     - High
+     - The locked rows now list the whole-channel rows first, so signoff
+       starts the ten chain runs before any other bench.
+     - The chains' start and end times in the README's ledger.
+   * - R22
+     - A 2 MHz logic clock leaves the tap 2.5 us against its 3.2 us budget
+       and the CSA 2.975 us.
+     - Medium
+     - The clock stays at 4 MHz.
+     - Plan only; ``tap.t_us`` (row ``decc_tap_settling``) holds the
+       3.2 us budget.
+   * - R23
+     - DNL with mismatch paid a 19-minute transient a sample for a DC
+       figure.
+     - Medium
+     - A DC bench ``dnl`` takes every string node from one operating point
+       of decc_dac as the channel wires it and maps all 1,024 codes through
+       the traced tree. The decc bench keeps step, range and the fit
+       residual at every corner and runs no samples. ``tb/decc.sp`` writes
+       its nodes from a loop and shrank from 1,290 to 192 lines.
+     - Rows ``decc_dnl`` and ``decc_dnl_mismatch`` (``dnl.dnl_lsb``);
+       ``tests/test_dnl.py``.
+   * - R24
+     - The README's opening said that the whole channel could not run in CI
+       and stopped at ss_cold, while its table showed ``function`` met at
+       four corners.
+     - Low
+     - The README is written from the last whole CI run.
+     - README, sections 2 and 5.
+   * - R25
+     - The whole channel with mismatch stopped with "timestep too small" at
+       a code change (sample 1 at 60.50 us, sample 2 at 83.50 us).
+     - High
+     - A zero source marks every 0.2 ns for 4 ns from the clock edge that
+       starts tick 2 of every period, where the code lines switch. The gain
+       pin falls on the same edge, so the gain lines switch inside the
+       marks too.
+     - Row ``trim_residual`` in its six samples.
+   * - R26
+     - A looser tolerance can pass on the reads and still flip a decision:
+       trap at reltol 2e-3 ended mismatch sample 1 at 591 where gear ends at
+       592.
+     - Medium
+     - Every solver setting is judged on the search's codes at every corner
+       and sample. The chain runs on trap at reltol 1e-3.
+     - Design notes, section 8 (code sequences of gear and trap side by
+       side).
