@@ -14,11 +14,16 @@ PATIENCE ?= 80
 # time-out by PATIENCE.
 SIM_CONFIG := $(BUILD)/sim.toml
 
+# The corner crossings run outside CI through their own configuration.
+CROSSINGS_CORNERS := tb/crossings.toml
+CROSSINGS_CONFIG  := $(BUILD)/crossings.toml
+CROSSINGS_JOBS    ?= 2
+
 RTL       := rtl/leycal_ctrl.sv
 COSIM_VVP := $(BUILD)/rtl/leycal_ctrl_cosim.vvp
 LOGIC_VVP := $(BUILD)/rtl/leycal_ctrl_tb.vvp
 
-.PHONY: all setup rtl sim-config sim bench trim-negative logic-bench test check clean
+.PHONY: all setup rtl sim-config sim bench trim-negative crossings logic-bench test check clean
 
 all: rtl
 
@@ -67,6 +72,13 @@ bench: setup rtl sim-config
 # The trim search at -20 fF, kept out of CI for its run time
 trim-negative: setup rtl sim-config
 	LEYCAL_TRIM_MISMATCH_FF=-20 $(SIGNOFF) sim $(SIM_CONFIG) trim --corner $(CORNER) --samples 0
+
+# Short benches at the corner crossings, CROSSINGS_JOBS ngspice runs at once
+crossings: setup
+	mkdir -p $(BUILD)
+	printf 'include  = ["$(CONFIG)", "$(CROSSINGS_CORNERS)"]\npatience = $(PATIENCE)\n' > $(CROSSINGS_CONFIG)
+	$(SIGNOFF) validate $(CROSSINGS_CONFIG)
+	$(PYTHON) -m leycal.crossings $(CROSSINGS_CONFIG) --corners $(CROSSINGS_CORNERS) --jobs $(CROSSINGS_JOBS)
 
 # ------------------------------------------------------------------ checks
 

@@ -125,6 +125,45 @@ The project's own benches gave the figures below at tt (schematic), each from
 | logic | noisy_over_one_step_pct (2,000 seeded searches, 0.3 step rms noise, 0.125 step offset) | 0.30 % |
 | noise | gain_mv_per_ff at gain code 31 (known dC) | 159.0 mV/fF |
 
+The shortest bench of each block was also run once, outside CI, at four
+crossings of the specification's ranges that the sign-off corners leave out.
+`make crossings` adds these corners (`tb/crossings.toml`) to the sign-off
+configuration and runs every short bench at each of them. The crossings are
+listed below.
+
+| crossing | MOS | AVDD | temperature | rppd, MIM | DVDD |
+|---|---|---|---|---|---|
+| ff_hot_lowv | ff | 3.0 V | 85 C | bcs | 1.08 V |
+| ff_cold_lowv | ff | 3.0 V | -40 C | bcs | 1.08 V |
+| ss_cold_bcs | ss | 3.0 V | -40 C | bcs | 1.08 V |
+| ff_hot_wcs | ff | 3.6 V | 85 C | wcs | 1.32 V |
+
+Slow transistors are paired with low resistors at -40 C and the low supplies,
+because the constant-gm cell then gives its largest currents where the
+thresholds leave the least headroom, and the smaller MIM loads raise the
+loops' unity-gain frequencies. The figures are given in the table below. Every
+row is met at every crossing, the comparator decides every case (1, 5, 10 and
+20 mV) correctly, and every shifter and driver delay stays far below one
+250 ns tick and the 50 ns budget of the level shifters.
+
+| row | figure | limit | ff_hot_lowv | ff_cold_lowv | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| bias_startup | bias.start_us | <= 20 us | 0 | 0 | 0 | 0 |
+| csa_phase_margin | csa_loop.pm_deg | >= 60 deg | 86.2 | 87.2 | 86.7 | 87.0 |
+| csa_cm_phase_margin | csa_loop.cm_pm_deg | >= 45 deg | 78.7 | 78.5 | 78.5 | 80.3 |
+| pga_phase_margin | pga_loop.pm_deg | >= 60 deg | 75.0 | 76.7 | 76.3 | 78.1 |
+| pga_cm_phase_margin | pga_loop.cm_pm_deg | >= 45 deg | 75.0 | 74.8 | 74.7 | 73.5 |
+| noise (estimate) | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.311 | 0.251 | 0.259 | 0.308 |
+| | comparator.cmp_errors, all cases | | 0 | 0 | 0 | 0 |
+| | comparator.cmp_delay_ns | | 1.54 | 1.15 | 1.49 | 1.31 |
+| | comparator.cmp_i_ua | | 0.067 | 0.067 | 0.055 | 0.095 |
+| | ls_up.ls_up_delay_ns, real D0 bank | < 250 ns | 6.33 | 4.82 | 5.95 | 5.52 |
+| | ls_up.ls_up_edge_ns | | 7.10 | 5.45 | 7.37 | 6.36 |
+| | ls_up.ls_dn_delay_ns | < 250 ns | 1.09 | 1.14 | 1.41 | 0.98 |
+| | ls_up.exc_delay_ns | < 250 ns | 6.89 | 5.37 | 7.13 | 7.89 |
+
+The DECC's crossing reads its DC bench (dnl) and stands in `signoff/pending`.
+
 ## 3. Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine,
@@ -146,8 +185,12 @@ searches never meet. `make sim`, `make bench` and `make trim-negative` run throu
 default), so they run the trim search to the end.
 `make bench BENCH=settle CORNER=ss_hot` runs one bench at one corner,
 `make trim-negative` runs the trim search at -20 fF, and `make logic-bench`
-runs the trim logic's self-checking bench. The Python packages come from
-`requirements.txt` (numpy, scipy, pytest).
+runs the trim logic's self-checking bench. `make crossings` writes
+`build/crossings.toml`, which includes `signoff/leycal.toml` and the crossing
+corners, runs the short benches there with `CROSSINGS_JOBS` ngspice runs at
+once (2 by default), and writes their figures to `build/crossings/table.md`.
+It fails on a missing or unreadable figure and on a missed row. The Python
+packages come from `requirements.txt` (numpy, scipy, pytest).
 
 ## 4. Logic
 
