@@ -13,11 +13,16 @@ PATIENCE ?= 80
 # time-out by PATIENCE, so a loaded machine never cuts a run by hand.
 SIM_CONFIG := $(BUILD)/sim.toml
 
+# The corner crossings run outside CI through their own configuration.
+CROSSINGS_CORNERS := tb/crossings.toml
+CROSSINGS_CONFIG  := $(BUILD)/crossings.toml
+CROSSINGS_JOBS    ?= 2
+
 RTL       := rtl/leycal_ctrl.sv
 COSIM_VVP := $(BUILD)/rtl/leycal_ctrl_cosim.vvp
 LOGIC_VVP := $(BUILD)/rtl/leycal_ctrl_tb.vvp
 
-.PHONY: all setup rtl sim-config sim bench trim-negative trim-beyond logic-bench test check clean
+.PHONY: all setup rtl sim-config sim bench trim-negative trim-beyond crossings logic-bench test check clean
 
 all: rtl
 
@@ -69,6 +74,13 @@ trim-negative: setup rtl sim-config
 
 trim-beyond: setup rtl sim-config
 	$(SIGNOFF) sim $(SIM_CONFIG) chain --corner $(CORNER) --samples 0 --at cmis=150f
+
+# Short benches at the corner crossings, CROSSINGS_JOBS ngspice runs at once
+crossings: setup
+	mkdir -p $(BUILD)
+	printf 'include  = ["$(CONFIG)", "$(CROSSINGS_CORNERS)"]\npatience = $(PATIENCE)\n' > $(CROSSINGS_CONFIG)
+	$(SIGNOFF) validate $(CROSSINGS_CONFIG)
+	$(PYTHON) -m leycal.crossings $(CROSSINGS_CONFIG) --corners $(CROSSINGS_CORNERS) --jobs $(CROSSINGS_JOBS)
 
 # ------------------------------------------------------------------ checks
 
