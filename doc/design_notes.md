@@ -3,8 +3,9 @@
 Each entry is a failure met while building the channel, with its cause and
 the fix that was made. Sections 1 to 3 come from the first cut, sections 4 and
 5 from the repairs that followed its review, section 6 from the run-time
-work that brought the whole channel into CI at every corner, and section 7
-from the work on CI's wall time. Figures are schematic, typical
+work that brought the whole channel into CI at every corner, section 7
+from the work on CI's wall time, and section 8 from fitting the trim search
+with mismatch, the DNL bench and the tap bench into CI. Figures are schematic, typical
 corner, unless stated.
 
 ## 1. Blocks
@@ -465,4 +466,56 @@ are `signoff sim` runs of the benches as committed.
    the last two decc samples and the linearity runs ended, so shorter runs
    of those, or a cheaper chain period (fewer or cheaper level-shifter
    events, entry 6.7), are the levers left.
+
+## 8. Run time, fifth pass: the whole specification in CI
+
+The chain now carries the trim search with mismatch (row trim_residual, six
+samples) and reads the residual at gain codes 31 and 0, so CI runs ten whole
+channels. The runs below were made at tt unless a corner is named. V1 to V3
+and V6 are `signoff sim` runs of the chain bench, V4 a copy of the V1 deck run
+by hand, and V5 a short deck of one level shifter. Ten to eighteen ngspice
+runs shared the 8 cores during V1 to V6, so their seconds are loaded figures
+and only their counts compare. The run table is given below.
+
+| run | deck | settings | result |
+|---|---|---|---|
+| V1 | chain bench, 188 us | trap, reltol 1e-3, ramp marked every 25 ns, code edges every 0.2 ns for 4 ns in every period, every rising clock edge marked | tt and six samples to the end; period 6 in 2,013 iterations and 570 points at tt (1,987 to 2,119 in the samples); 45,211 to 46,003 iterations a run |
+| V2 | as V1 | ss_cold, ss_hot, ff_hot | all to the end; period 6 in 2,054, 2,049 and 2,050 iterations; 45,329 to 46,020 iterations a run |
+| V3 | as V1 | clock marks only on the 9 ticks where the logic's outputs change, and the STB edge marked every 0.2 ns for 4 ns | period 6 in 2,079 iterations; reset hold 114 iterations fewer |
+| V4 | V1's deck | a stop at every tick of period 6 | 2,471 iterations and 821 points a period; an idle tick 30 iterations and 15 points; the code tick 346 and 118; phase-edge ticks 140 to 248 and 37 to 58 |
+| V5 | ls_up alone, 2 pF on Y and YB, trap at reltol 1e-3 | latch-node wiring 2 fF or 20 fF; input inverter at L = 0.13 or 1 um | four edges in 255, 287 and 261 points; delay 5.17, 5.44 and 5.07 ns |
+| V6 | as V1, gear, to 172 us | the reference for the codes | see entry 8.5 |
+
+1. **Trap halves the cost of a period's edges.** At reltol 1e-3 with the
+   code edges marked, trap takes a search period in 2,013 iterations against
+   gear's 2,586 (S20), with the same final code at every corner and in every
+   sample (entry 8.5). Its ramp needs the 25 ns marks (kit notes), which
+   cost 4,950 iterations against gear's 2,862 with 50 ns marks. The whole
+   chain, 188 us with the gain-0 reads, takes 45,211 iterations at tt against
+   gear's 50,875 for 172 us.
+2. **The marks are not where the iterations go.** Marking only the ticks at
+   which the logic's outputs change (V3) saved 114 iterations in the reset
+   hold, and the period then cost more, not less, because the STB edge
+   needs its own dense marks (T11). In V1 an idle tick holds 5 time points
+   (2, 12, 32, 72 and 152 ns after the tick starts), because the first step
+   after a mark is a tenth of the step that the mark cut, and the step then
+   doubles. The 23 idle ticks of period 6 hold 115 of its 494 stored points,
+   the 8 phase-edge ticks 266 and the code tick 112. In V4 the stops at each
+   tick add a breakpoint 2 ns before each clock mark, so there an idle tick
+   restarts from 0.16 ns and costs 15 points.
+3. **A phase edge costs 140 to 250 iterations, whatever the shifter.** In V4
+   each phase-edge tick puts 15 points between the clock edge and the end of
+   the level shifters' switching (3 to 8 ns after it) at 0.3 to 0.5 ns, then
+   about 10 more while the step grows back to 100 ns, at about 4 Newton
+   iterations a point. One level shifter alone needs about 30 points an edge
+   (V5), and neither a slower latch nor a slower input stage changes that.
+   The code tick is the dearest (346 iterations), because its 20 marks each
+   restart the step at 20 ps.
+4. **The 40 s aim is not met.** A search period costs 2,013 iterations at
+   tt, so 40 s would need 20 ms an iteration, the cost of the DECC alone on
+   KLU, which does not carry the chain through its ramp (entry 6.4). The
+   three attempts recorded against the aim are the integration method
+   (entry 8.1, 2,586 to 2,013 iterations), fewer clock marks (entry 8.2, no
+   gain) and a level shifter whose edge needs fewer points (entry 8.3, no
+   gain). The period's seconds on a quiet machine are in entry 8.7.
 
