@@ -14,7 +14,9 @@ circuit existed. Each finding that held is listed in the table below with its
 failing case, severity, the fix carried into the design, and the test or run
 that covers it. R1 to R7 come from the first review of the plan, C1 to C4 from
 the second, R8 to R13 from a reading of the first cut as a netlist and its
-runs at tt, and R14 to R16 from a second reading of the changed plan.
+runs at tt, R14 to R16 from a second reading of the changed plan, and R17 to
+R26 from a review of the whole-channel landing, its decks and its CI record.
+C6 records a sizing choice made against the margin aim of that review.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +294,24 @@ runs at tt, and R14 to R16 from a second reading of the changed plan.
        592.
      - Medium
      - Every solver setting is judged on the search's codes at every corner
-       and sample. The chain runs on trap at reltol 1e-3.
-     - Design notes, section 8 (code sequences of gear and trap side by
-       side).
+       and sample. Trap at reltol 1e-3 ended every run on gear's code but
+       decided +20 to +24 mV negative in three of them, so the chain marks
+       the STB edge every 0.5 ns from 3 to 13 ns, which restores gear's
+       decisions.
+     - Design notes, entries 8.5 and 8.9 (the codes of gear and trap side by
+       side, every corner and sample).
+   * - C6
+     - The DECC step and range keep 15 and 17 % margin at ff_hot, where the
+       MIM corner takes 10 % off the storage pair, against an aim of 30 %.
+       A pair of about 150 fF would centre both (step 0.293 fF, range
+       150 fF nominal).
+     - Low
+     - None. The pair stays 2 x 128 fF, so the step stays the 0.25 fF that
+       the channel's transfer, the benches' nulling and an integrator's code
+       map use. Both rows hold over the kit's whole MIM spread, and the
+       margin is set by that spread, not by a statistical tail. A 150 fF
+       pair would add about 8 % to the storage kT/C term of the noise
+       estimate and 44 fF to the CSA's 5.55 pF input, so noise and settling
+       would not limit it.
+     - Rows ``decc_step`` and ``decc_range`` at ff_hot.
+

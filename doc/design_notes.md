@@ -484,7 +484,8 @@ and only their counts compare. The run table is given below.
 | V3 | as V1 | clock marks only on the 9 ticks where the logic's outputs change, and the STB edge marked every 0.2 ns for 4 ns | period 6 in 2,079 iterations; reset hold 114 iterations fewer |
 | V4 | V1's deck | a stop at every tick of period 6 | 2,471 iterations and 821 points a period; an idle tick 30 iterations and 15 points; the code tick 346 and 118; phase-edge ticks 140 to 248 and 37 to 58 |
 | V5 | ls_up alone, 2 pF on Y and YB, trap at reltol 1e-3 | latch-node wiring 2 fF or 20 fF; input inverter at L = 0.13 or 1 um | four edges in 255, 287 and 261 points; delay 5.17, 5.44 and 5.07 ns |
-| V6 | as V1, gear, to 172 us | the reference for the codes | see entry 8.5 |
+| V6 | as V1, gear, to 172 us | the reference for the codes | tt, samples 3 to 6 and the three corners to 172 us; samples 1 and 2 stop with "timestep too small" at 91.505 and 83.505 us, at code edges |
+| V7 | V1's deck by hand, to 85 or 101 us | the STB edge marked every 0.25 or 0.5 ns from 3 to 13 ns after the tick-30 clock edge | tt, samples 3 and 6 decide as gear (entry 8.5); period 6 in 2,165 iterations at 0.5 ns and 2,380 at 0.25 ns |
 
 1. **Trap halves the cost of a period's edges.** At reltol 1e-3 with the
    code edges marked, trap takes a search period in 2,013 iterations against
@@ -518,4 +519,81 @@ and only their counts compare. The run table is given below.
    (entry 8.1, 2,586 to 2,013 iterations), fewer clock marks (entry 8.2, no
    gain) and a level shifter whose edge needs fewer points (entry 8.3, no
    gain). The period's seconds on a quiet machine are in entry 8.7.
+5. **Trap turned +20 to +24 mV comparator inputs into negative decisions.**
+   The search's codes of V1 (trap) and V6 (gear) are listed below for the
+   periods where they can differ. The final code is the same in all ten
+   runs, but in three of the eight runs that gear carried through, trap
+   decided a positive input negative. At tt and in sample 6 the read at
+   code 592 in period 7 is +20.5 mV (trap) against +20.4 mV (gear), and in
+   sample 3 the read at 588 in period 9 is +23.9 against +25.7 mV, yet trap
+   moved the code down where gear moved it up. The search still ends on the
+   same code because the check vote retests the other bound. The comparator
+   bench on trap at reltol 1e-3 decides every case from 1 to 20 mV right,
+   so the fault is trap's large steps across the STB edge inside the
+   channel, not the comparator. Marking the STB edge every 0.5 ns from 3 to
+   13 ns after the tick-30 clock edge (V7) made trap decide as gear at tt
+   and in samples 3 and 6, for 152 more iterations a period (2,165 against
+   2,013). The chain carries these marks. Gear with the code marks of the
+   chain (0.2 ns for 4 ns) stopped at a code edge in samples 1 and 2, where
+   trap runs, so those two are compared with the gear runs of the review
+   (R25), which ended at 592 and 595 with 0.1 ns marks for 10 ns.
+
+| run | method | codes of periods 7 to 17 | final |
+|---|---|---|---|
+| tt | trap (V1) | 592 584 588 590 591 591 591 592 592 592 592 | 592 |
+| tt | gear (V6) | 592 600 596 594 593 593 593 592 592 592 592 | 592 |
+| sample 1 | trap | 592 600 596 594 593 593 593 592 592 592 592 | 592 |
+| sample 1 | gear | 592 600, then stopped at 91.505 us | 592 in R25 |
+| sample 2 | trap | 592 600 596 598 597 597 597 596 596 596 595 | 595 |
+| sample 2 | gear | 592, then stopped at 83.505 us | 595 in R25 |
+| sample 3 | trap | 592 584 588 586 587 587 587 588 588 588 588 | 588 |
+| sample 3 | gear | 592 584 588 590 589 589 589 588 588 588 588 | 588 |
+| sample 4 | trap | 592 600 596 594 595 595 595 596 596 596 595 | 595 |
+| sample 4 | gear | 592 600 596 594 595 595 595 596 596 596 595 | 595 |
+| sample 5 | trap | 592 584 588 590 591 591 591 590 590 590 590 | 590 |
+| sample 5 | gear | 592 584 588 590 591 591 591 590 590 590 590 | 590 |
+| sample 6 | trap | 592 584 588 590 591 591 591 592 592 592 592 | 592 |
+| sample 6 | gear | 592 600 596 594 593 593 593 592 592 592 592 | 592 |
+| ss_cold | trap | 592 584 588 586 587 587 587 586 586 586 586 | 586 |
+| ss_cold | gear | 592 584 588 586 587 587 587 586 586 586 586 | 586 |
+| ss_hot | trap | 592 584 588 586 587 587 587 586 586 586 586 | 586 |
+| ss_hot | gear | 592 584 588 586 587 587 587 586 586 586 586 | 586 |
+| ff_hot | trap | 592 600 596 598 599 599 599 600 600 600 599 | 599 |
+| ff_hot | gear | 592 600 596 598 599 599 599 600 600 600 599 | 599 |
+
+   Periods 0 to 6 hold 512, 512, 512, 768, 640, 576 and 608 in every run.
+   The table is written by `scripts/search_codes.py` from the runs' chain.txt
+   files. The codes of the CI run with the STB marks are compared with V6 in
+   entry 8.8.
+6. **The gain-0 residual carries the PGA's own offset.** In V1 sample 3 the
+   output at gain 31 is 5.7 mV (0.036 fF) and at gain 0 it is -4.0 mV
+   (0.20 fF, 0.82 step). Solving the two reads for an input residual and an
+   output offset gives about 0.07 fF at the input and -5.4 mV at the PGA
+   output, which the PGA's CDS leaves from its switch mismatch. The search
+   trims at gain 31, where that offset is divided by 8, so the gain-0 figure
+   sets `residual_steps` in every sample where the two differ. The worst
+   sample (3) leaves 18 % margin on the 1 step limit.
+7. **The DNL comes from one operating point.** The dnl deck solves decc_dac
+   as the channel wires it with source stepping on KLU (70 to 90
+   iterations, a few seconds). Newton from the zero guess fails and dynamic
+   gmin stepping takes 3,500 to 4,000 iterations, and source stepping on
+   SPARSE stalled at ss_cold. At reltol = 1e-6 the string nodes agree with
+   the gmin-stepping solution within 31 nV (tt) and 19 nV (ss_cold), where
+   1e-4 left 6 uV (0.0025 LSB). The transient fallback is switched off, so
+   a failed operating point fails the run. In the decc bench the string
+   sits up to 140 uV lower at mid-scale than in the dnl bench, which moves
+   the decc bench's own INL (0.057 LSB against 0.0008) but not its step or
+   range (0.01 %). Its cause was not traced.
+8. **The tap settles from 0 into 513 in 3.16 us at ss_cold.** The tap bench
+   drives decc_dac and decc_sw through the level shifters, with the inputs
+   held at VOCM through 15 kOhm and 5 pF. Coming down from 1023 the path
+   starts with full gate drive and settles in 1.15 us. Coming up from 0 the
+   tap charges 1.25 V through PMOS switches near their threshold, at about
+   0.5 V/us for 2.5 us, then settles with a time constant of about 0.15 us.
+   One run by hand from 0 into 512 took 3.28 us (0.147 LSB at tick 15),
+   over the 3.2 us budget. The search enters 512 only from 511, and a
+   change from 0 into the PMOS half does not occur in the search, so the
+   row's bench keeps the changes into 513 and the 512 case stands in
+   `signoff/pending`. Mismatch of the tree's PMOS thresholds and the tap's
+   wiring capacitance are not in the bench and would slow the ramp.
 
