@@ -239,8 +239,11 @@ machine; the counts are the same to the iteration, and each iteration cost
 about 62 ms against 38 ms in S20. Three changes
 brought it there from 7,500 iterations and 700 s. The logic's clock is a
 digital source whose rising edges a zero source marks, so the analog solver
-no longer resolves 64 clock edges a period. The supply ramp is marked every
-50 ns, which keeps the start-up events out of long steps. The chain then runs
+no longer resolves 64 clock edges a period. At tt on gear it gives the codes
+of every period, the residual and the current of an analog-clock run of the
+same deck (design notes, section 8). No other corner has been compared yet.
+The supply ramp is marked every 50 ns, which keeps the start-up events out of
+long steps. The chain then runs
 at reltol = 1e-3, which gives the codes, the residual and the current of a
 run at 1e-4 (design notes, section 6). The level shifters' edges now set most
 of a period's points. The 40 s aim, which would let CI fit a 2-core machine,

@@ -3,8 +3,9 @@
 Each entry is a failure met while building the channel, with its cause and
 the fix that was made. Sections 1 to 3 come from the first cut, sections 4 and
 5 from the repairs that followed its review, section 6 from the run-time
-work that brought the whole channel into CI at every corner, and section 7
-from the work on CI's wall time. Figures are schematic, typical
+work that brought the whole channel into CI at every corner, section 7 from
+the work on CI's wall time, and section 8 from the corner crossings and a
+check of the chain's clock. Figures are schematic, typical
 corner, unless stated.
 
 ## 1. Blocks
@@ -466,3 +467,82 @@ are `signoff sim` runs of the benches as committed.
    of those, or a cheaper chain period (fewer or cheaper level-shifter
    events, entry 6.7), are the levers left.
 
+
+## 8. Corner crossings and the analog-clock check
+
+The short benches were run once at four crossings of the specification's
+ranges (README, section 2). Every row was met there and no block was changed.
+Among the crossings, fast transistors at 85 C and 3.0 V give the longest
+ls_up delay (6.33 ns, against 5.95 ns at ss_cold_bcs and 6.15 ns at ss_cold)
+and the least PGA phase margin (75.0 deg).
+
+The chain's digital clock was then checked against an analog clock at tt. The
+deck was the chain as run to 188 us with trap at reltol = 1e-3, the ramp
+marked every 25 ns and the code edges every 0.2 ns for 4 ns. Its analog-clock
+copy drops the d_source and the clock marks (VBRK), and feeds an adc_bridge
+from a 4 MHz pulse at DVDD with 2 ns edges starting at 12 us, through 1 kOhm
+and 5 fF. The pulse crosses DVDD/2 at 12.001 us and the bridge's 1 ns delay
+puts the rising edges of dg_clk at 12.002 us and every 250 ns after, within
+0.05 ns of the clock table. Nothing else was changed. The runs were made by
+hand on a shared machine (load average 6 to 16), so their CPU seconds compare
+only roughly.
+
+| run | clock | method | result |
+|---|---|---|---|
+| U1 | digital | trap | to the end: code 592, 0.0046 fF, 164.32 uA; 45,211 iterations, 13,708 points, 2,584 s |
+| U2 | analog | trap | "timestep too small" at 51.5054 us, 5 ns after the STB edge of period 3 (the search's first compare); 37,500 iterations, 7,849 points, 578 s |
+| U3 | analog | gear | to the end: code 592, 0.0037 fF, 164.48 uA; 98,290 iterations, 33,317 points, 2,789 s |
+| U4 | digital | gear | to 84.6 us with the comparator's nodes saved; 27,370 iterations, 8,599 points, 737 s |
+| U5 | digital | gear | to the end: code 592, 0.0038 fF, 164.25 uA; 60,971 iterations, 18,118 points, 1,977 s |
+
+The reads at tick 29.9 are listed below for U1, U3 and U5 (differential PGA
+output in mV, and the code).
+
+| period | U1 code | U1 | U3 code | U3 | U5 code | U5 |
+|---|---|---|---|---|---|---|
+| 0 | 512 | 2802.66 | 512 | 2798.87 | 512 | 2803.41 |
+| 1 | 512 | 2852.33 | 512 | 2843.61 | 512 | 2855.43 |
+| 2 | 512 | 2871.65 | 512 | 2863.15 | 512 | 2871.82 |
+| 3 | 768 | -3187.80 | 768 | -3174.80 | 768 | -3186.58 |
+| 4 | 640 | -1887.86 | 640 | -1887.70 | 640 | -1887.73 |
+| 5 | 576 | 656.14 | 576 | 656.22 | 576 | 656.16 |
+| 6 | 608 | -615.74 | 608 | -615.80 | 608 | -615.78 |
+| 7 | 592 | 20.48 | 592 | 20.33 | 592 | 20.36 |
+| 8 | 584 | 338.44 | 600 | -297.68 | 600 | -297.63 |
+| 9 | 588 | 179.39 | 596 | -138.71 | 596 | -138.60 |
+| 10 | 590 | 99.92 | 594 | -59.15 | 594 | -59.07 |
+| 11 | 591 | 60.23 | 593 | -19.30 | 593 | -19.30 |
+| 12 | 591 | 60.16 | 593 | -19.32 | 593 | -19.29 |
+| 13 | 591 | 60.38 | 593 | -19.33 | 593 | -19.36 |
+| 14 | 592 | 20.54 | 592 | 20.42 | 592 | 20.43 |
+| 15 | 592 | 20.50 | 592 | 20.42 | 592 | 20.45 |
+| 16 | 592 | 20.50 | 592 | 20.41 | 592 | 20.46 |
+| 17 | 592 | 0.73 | 592 | 0.58 | 592 | 0.60 |
+| 18 | 592 | 159.74 | 592 | 159.62 | 592 | 159.67 |
+| 19 | 592 | 0.08 | 592 | 0.06 | 592 | 0.07 |
+| 20 | 592 | 20.01 | 592 | 20.00 | 592 | 20.01 |
+
+1. **The digital clock reproduces the analog clock on gear.** U5 and U3 hold
+   the same code in every period, their reads agree within 0.11 mV from
+   period 4 on, and they give 0.0038 against 0.0037 fF and 164.25 against
+   164.48 uA. In periods 0 to 3 the PGA sits near its rails and the reads
+   differ by up to 12 mV, which moves no decision. A search period cost
+   2,760 iterations and 790 points with the digital clock against 4,438 and
+   1,455 with the analog one (period 6), and the reset hold 365 iterations
+   against 2,326. No Icarus error was printed in any run.
+2. **Trap decided a +20 mV compare negative.** U1 holds code 592 in period 7
+   with +20.5 mV at the comparator, and its next code is 584, where U3 and U5
+   go to 600 with +20.3 mV. U4 shows why. On gear the StrongARM regenerates in
+   steps of about 0.05 ns and OL falls, as the input asks. On trap the steps
+   through the regeneration are about 0.3 ns, STB and the latch nodes
+   alternate by 0.1 to 0.3 V from one point to the next, and the kickback
+   swings the differential input to -24 mV at the instant the latch resolves,
+   so OR falls instead. The search recovers through its final retest, and
+   all three runs end at code 592. The error is the method's, not the
+   clock's, because U4 and U5 use the digital clock. A chain on trap is
+   therefore judged on the codes of every period against gear, not only on
+   its final code.
+3. **Trap with the analog clock stopped at the first compare.** U2 passed
+   the ramp and three periods and stopped at the STB edge of period 3, where
+   U1 passes with the digital clock. It took about 7,700 iterations a period
+   there, against 4,300 on gear.
