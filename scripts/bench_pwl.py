@@ -298,26 +298,6 @@ def chain_code_marks():
     return [wrap("CMK", "code_marks", points) + f" td={us(first)} r=0", "RCMK       code_marks 0 1k"]
 
 
-STB_MARK = 0.5e-9
-STB_MARK_FROM = 3e-9
-STB_MARK_TO = 13e-9
-
-
-def chain_stb_marks():
-    """Time points every 0.5 ns from 3 to 13 ns after the clock edge that starts tick 30 of every period.
-
-    The STB level shifter switches and the comparator decides there. Without
-    the marks, trap took steps across the decision and turned inputs of +20 to
-    +24 mV into negative decisions that gear and the comparator bench make
-    positive (design notes, entry 8.5).
-    """
-    count = round((STB_MARK_TO - STB_MARK_FROM) / STB_MARK)
-    points = ["0 0"] + [f"{(STB_MARK_FROM + index * STB_MARK) * 1e9:.1f}n 0" for index in range(count + 1)]
-    points.append(f"{PERIOD * 1e9:g}n 0")
-    first = at(0, 30) + (CLOCK_FIRST - 12e-6)
-    return [wrap("STBM", "stb_marks", points) + f" td={us(first)} r=0", "RSTBM      stb_marks 0 1k"]
-
-
 def chain_stimulus():
     """Gain pin at 31 until period 19, then 0, and 1 fF of signal in periods 18 and 20.
 
@@ -335,7 +315,7 @@ def chain_stimulus():
 
 
 def chain():
-    return (clock() + chain_ramp_marks() + chain_code_marks() + chain_stb_marks() + chain_stimulus()
+    return (clock() + chain_ramp_marks() + chain_code_marks() + chain_stimulus()
             + [".options method=trap reltol=1e-3"])
 
 

@@ -108,17 +108,6 @@ def test_code_marks_start_at_every_tick_2_edge():
     assert any(time == pytest.approx(20.502e-6, abs=1e-12) for time in rising)
 
 
-def test_stb_marks_cover_the_decision_in_every_period():
-    line, times = pwl_times("VSTBM")
-    assert "td=27.502u r=0" in line
-    marks = times[:-1]
-    assert marks[0] == pytest.approx(3e-9) and marks[-1] == pytest.approx(13e-9)
-    assert all(b - a == pytest.approx(0.5e-9) for a, b in zip(marks, marks[1:]))
-    assert times[-1] == pytest.approx(8e-6)
-    rising = [time for time, level in edges() if level == "1s"]
-    assert any(time == pytest.approx(27.502e-6, abs=1e-12) for time in rising)
-
-
 def test_chain_ramp_is_marked_every_25ns():
     _, chain_times = pwl_times("VRMP2")
     text = CHANNEL.read_text().replace("\n+", " ")
