@@ -295,9 +295,10 @@ C6 records a sizing choice made against the margin aim of that review.
      - Medium
      - Every solver setting is judged on the search's codes at every corner
        and sample. Trap at reltol 1e-3 ended every run on gear's code but
-       decided +20 to +24 mV negative in three of them, so the chain marks
-       the STB edge every 0.5 ns from 3 to 13 ns, which restores gear's
-       decisions.
+       decided +20 to +24 mV negative in three of them. Marks on the STB
+       edge restored gear's decisions in those three and stopped a fourth
+       sample in CI, so the chain runs without them and the wrong decisions
+       stay pending.
      - Design notes, entries 8.5 and 8.9 (the codes of gear and trap side by
        side, every corner and sample).
    * - C6

@@ -534,7 +534,12 @@ and only their counts compare. The run table is given below.
    channel, not the comparator (section 9 shows the ringing). Marking the STB edge every 0.5 ns from 3 to
    13 ns after the tick-30 clock edge (V7) made trap decide as gear at tt
    and in samples 3 and 6, for 152 more iterations a period (2,165 against
-   2,013). The chain carries these marks. Gear with the code marks of the
+   2,013). In the whole CI run with these marks, trap then stopped mismatch
+   sample 5 with "timestep too small" at 171.753 us, 1 ns after the clock
+   edge that starts tick 31 of period 18, where STB falls, while the other
+   nine runs ended on V1's codes. The chain therefore runs without the STB
+   marks, as in V1, and the wrong decisions stand in `signoff/pending`.
+   Marks over both STB edges were not tried. Gear with the code marks of the
    chain (0.2 ns for 4 ns) stopped at a code edge in samples 1 and 2, where
    trap runs, so those two are compared with the gear runs of the review
    (R25), which ended at 592 and 595 with 0.1 ns marks for 10 ns.
