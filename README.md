@@ -10,13 +10,13 @@ that makes the CDS phases and runs the power-up trim search. Every analog
 device is an sg13_hv transistor or a kit passive at AVDD = 3.0 to 3.6 V over
 -40 to 85 C.
 
-Every block exists as a hand-written schematic with its bench, and the DECC
-benches (decc, settle, linearity) carry the transistor-level string and tree.
-At tt the decc, settle and linearity benches meet their rows. Nothing is drawn yet. The
-whole channel with its logic costs hours of CPU at tt, which CI cannot give
-it, and it stops in the supply ramp at ss_cold, so its rows stand in
-`signoff/pending` with the other rows not yet met or not yet built, each with
-its reason.
+Every block exists as a hand-written schematic with its bench. In the last
+whole CI run (section 5) the whole channel with its logic trimmed a 20 fF
+mismatch at the four corners and in six mismatch samples, and every locked
+row that has a bench was met on the schematic. Nothing is drawn yet and the
+model of errors and noise is not built, so the model's row, the drawn core,
+their faults and the figures not yet met stand in `signoff/pending`, each
+with its reason.
 
 ## 1. Block diagram
 
@@ -56,55 +56,75 @@ in Icarus through d_cosim (`tb/leycal_ctrl_cosim.sv`).
 
 ## 2. Results
 
-Every figure below comes from the schematic (no layout exists yet). The table
-is taken from a whole sign-off run of this design (`.ci/run` on a clone of
-main at commit 8359ac6, `signoff run signoff/leycal.toml`, the logs of its
-runs), at the corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and
-ff_hot (3.6 V, 85 C). The run ended SIGNOFF OPEN with 21 of 23 rows met.
-The logic and flow rows have no corner.
+### 2.1 Rows
 
-| row | figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| function_tt, function | chain.residual_ff | <= 0.5 fF | 0.0038 | 0.044 | 0.036 | 0.016 |
-| current | chain.i_analog_ua | <= 360 uA (tt only) | 164.3 | 126.1 | 160.0 | 216.0 |
-| bias_startup | bias.start_us | <= 20 us | 0 | 0 | 0 | 0 |
-| csa_phase_margin | csa_loop.pm_deg | >= 60 deg | 86.8 | 86.9 | 85.8 | 86.8 |
-| csa_cm_phase_margin | csa_loop.cm_pm_deg | >= 45 deg | 79.5 | 80.0 | 80.1 | 78.9 |
-| pga_phase_margin | pga_loop.pm_deg | >= 60 deg | 77.2 | 78.6 | 77.0 | 75.6 |
-| pga_cm_phase_margin | pga_loop.cm_pm_deg | >= 45 deg | 74.1 | 73.4 | 73.7 | 74.9 |
-| noise (estimate) | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.287 | 0.257 | 0.319 | 0.311 |
-| decc_step | decc.step_ff | 0.2 to 0.5 fF | 0.250 | 0.270 | 0.270 | 0.230 |
-| decc_range | decc.range_ff | >= 100 fF | 127.8 | 137.9 | 137.9 | 117.4 |
-| decc_dnl | decc.dnl_lsb | <= 0.5 LSB | 0.0003 | 0.0003 | 0.0003 | 0.0002 |
-| decc_dnl_mismatch | decc.dnl_lsb, worst of six samples at tt | <= 0.5 LSB | 0.034 | | | |
-| csa_settling | settle.t_us | <= 4 us | 0.93 | 1.17 | 1.22 | 0.70 |
-| nonlinearity | linearity.nl_pct_fs | <= 0.2 % FS | 0.043 | 0.031 | 0.065 | 0.054 |
-| logic_bench | logic.failures | 0 | 0 | | | |
-| logic_reset | logic.unknown_outputs | 0 | 0 | | | |
-| flow_setup | flow.setup_slack_ns, worst of slow and fast | >= 0 ns | 229.36 | | | |
-| flow_hold | flow.hold_slack_ns, worst of slow and fast | >= 0 ns | 0.192 | | | |
-| flow_route | flow.route_violations | 0 | 0 | | | |
-| flow_drc | flow.drc_errors | 0 | 0 | | | |
+Every figure below comes from the schematic (no layout exists yet, and the
+model is not built). The table is taken from a whole sign-off run of this
+design, `.ci/run` on a clean clone of main at commit 813a0c7 (`signoff run
+signoff/leycal.toml`, its `spec/values.csv`), at the corners tt, ss_cold
+(3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The run ended
+SIGNOFF OPEN with 23 of 24 rows met, the model's row being the one missing. The margin is the worst corner's distance from the limit, as a
+share of the limit. The logic and flow rows have no corner.
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_hot | margin | source |
+|---|---|---|---|---|---|---|---|---|
+| function_tt, function | chain.residual_ff | <= 0.5 fF | 0.0046 | 0.044 | 0.037 | 0.016 | 91 % | schematic |
+| current | chain.i_analog_ua | <= 360 uA (tt only) | 164.3 |  |  |  | 54 % | schematic |
+| decc_step | decc.step_ff | 0.2 to 0.5 fF | 0.250 | 0.270 | 0.270 | 0.230 | 15 % | schematic |
+| decc_range | decc.range_ff | >= 100 fF | 127.8 | 137.9 | 137.9 | 117.4 | 17 % | schematic |
+| decc_dnl | dnl.dnl_lsb | <= 0.5 LSB | 3.2e-06 | 3.3e-06 | 1.8e-05 | 2.9e-05 | 100 % | schematic (DC) |
+| nonlinearity | linearity.nl_pct_fs | <= 0.2 % FS | 0.043 | 0.031 | 0.065 | 0.054 | 67 % | schematic |
+| csa_settling | settle.t_us | <= 4 us | 0.931 | 1.17 | 1.22 | 0.696 | 70 % | schematic |
+| noise | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.287 | 0.257 | 0.319 | 0.311 | 36 % | schematic, estimate from .noise |
+| csa_phase_margin | csa_loop.pm_deg | >= 60 deg | 86.8 | 86.9 | 85.8 | 86.8 | 43 % | schematic |
+| csa_cm_phase_margin | csa_loop.cm_pm_deg | >= 45 deg | 79.5 | 80.0 | 80.1 | 78.9 | 75 % | schematic |
+| pga_phase_margin | pga_loop.pm_deg | >= 60 deg | 77.2 | 78.6 | 77.0 | 75.6 | 26 % | schematic |
+| pga_cm_phase_margin | pga_loop.cm_pm_deg | >= 45 deg | 74.1 | 73.4 | 73.7 | 74.9 | 63 % | schematic |
+| bias_startup | bias.start_us | <= 20 us | 0 | 0 | 0 | 0 | 100 % | schematic |
+| decc_tap_settling (project row) | tap.t_us | <= 3.2 us | 1.28 | 3.16 | 1.65 | 0.967 | 1 % | schematic |
+| logic_bench | logic.failures | 0 | 0 |  |  |  |  | RTL |
+| logic_reset | logic.unknown_outputs | 0 | 0 |  |  |  |  | RTL |
+| flow_setup | flow.setup_slack_ns, worst of slow and fast | >= 0 ns | 229.4 |  |  |  |  | routed logic |
+| flow_hold | flow.hold_slack_ns, worst of slow and fast | >= 0 ns | 0.192 |  |  |  |  | routed logic |
+| flow_route | flow.route_violations | 0 | 0 |  |  |  |  | routed logic |
+| flow_drc | flow.drc_errors | 0 | 0 |  |  |  |  | routed logic |
+
+The rows with samples were met in each of the six mismatch samples at tt, as
+listed below.
+
+| row | figure | limit | 1 | 2 | 3 | 4 | 5 | 6 | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| trim_residual | chain.residual_steps | <= 1 step | 0.150 | 0.270 | 0.815 | 0.181 | 0.388 | 0.434 | 18 % |
+| decc_dnl_mismatch | dnl.dnl_lsb | <= 0.5 LSB | 0.029 | 0.030 | 0.032 | 0.034 | 0.027 | 0.030 | 93 % |
+
+Five rows keep less than the 30 % margin aimed for. The DECC step and range
+follow the MIM corner (the storage pair is 10 % larger at ss_cold and ss_hot
+and 10 % smaller at ff_hot), and the pair stays 2 x 128 fF so that the step
+stays 0.25 fF (design review, C6). The trim residual of the worst sample is
+set by its gain-0 read, which carries the PGA's own offset (design notes,
+entry 8.6). The PGA's phase margin is least at ff_hot. The tap settles from
+code 0 into 513 in 3.16 us at ss_cold against 3.2 us (design notes, entry
+8.8).
+
+### 2.2 Definitions
 
 The residual is the PGA output after the power-up trim of a 20 fF mismatch,
-referred to the input through a 1 fF step at gain code 31. The decc figures
-are read from every string node mapped to its code through the tree as the
-channel wires it, scaled by the charge measured at codes 0, 511, 512, 513 and
-1023. Their fit residual is 0.095 step at tt, and no code is misrouted. The
-DECC step follows the MIM corner (the storage pair is 10 % larger at ss_cold
-and ss_hot and 10 % smaller at ff_hot). The settling time is the later of two
-cases, gain 8 with 10 fF and gain 1 with 60 fF, at code 1023 with both far
-plates swinging, taken over the whole 8 us hold. At the read instant the
-error is 0.009 % at tt. The noise figure is an estimate from .noise folded
-with CDS plus every kT/C term and the reset leak, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
-
-The chain's search ends at code 592 at tt (586, 586 and 599 at ss_cold,
-ss_hot and ff_hot). The decc and linearity benches run at reltol = 1e-3 with
-their code edges marked, and reproduce their figures at 1e-4 (design notes,
-section 7); all six decc mismatch samples run to the end. The trim bench's
-six searches are cut in CI. That row, the model and the drawn core stand in
-`signoff/pending`.
+referred to the input through a 1 fF step. `residual_ff` is read at gain code
+31. `residual_steps` is the worse of the residuals at gain codes 31 and 0,
+each over its own 1 fF step, divided by the DECC step that the search's own
+reads give (two reads one code apart, both with the half-step shift). The
+decc figures are read from every string node mapped to its code through the
+tree as the channel wires it, scaled by the charge measured at codes 0, 511,
+512, 513 and 1023. Their fit residual is 0.095 step at tt, and no code is
+misrouted. The DNL rows come from one DC operating point of decc_dac as the
+channel wires it, every string node mapped through the traced tree (1,024
+codes). The settling time is the later of two cases, gain 8 with 10 fF and
+gain 1 with 60 fF, at code 1023 with both far plates swinging, taken over the
+whole 8 us hold. The tap figure is the later of two code changes into 513,
+from 1023 and from 0, to 1/8 LSB. The noise figure is an estimate from
+.noise folded with CDS plus every kT/C term and the reset leak, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 The output noise density behind the noise figure is plotted below, before
 and after the CDS weight 4 sin^2(pi f T) with T = 3.75 us, from the noise bench
@@ -112,6 +132,8 @@ of the first cut's CI run at tt. The plot is written by `scripts/plot_noise.py`,
 which needs matplotlib (not installed by `make setup`).
 
 ![Output noise density at gain code 31, tt, schematic](doc/noise_psd.png)
+
+### 2.3 Other figures
 
 The project's own benches gave the figures below at tt (schematic), each from
 `signoff sim signoff/leycal.toml BENCH --corner tt` except where named.
@@ -124,6 +146,9 @@ The project's own benches gave the figures below at tt (schematic), each from
 | ls_up | 10-90 % edge of D0, ss_cold, latch with its power-up state | 7.8 ns |
 | logic | noisy_over_one_step_pct (2,000 seeded searches, 0.3 step rms noise, 0.125 step offset) | 0.30 % |
 | noise | gain_mv_per_ff at gain code 31 (known dC) | 159.0 mV/fF |
+| chain | gain_g0_mv_per_ff, the 1 fF step at gain code 0 (CI run above) | 19.94 mV/fF |
+
+### 2.4 Corner crossings
 
 The shortest bench of each block was also run once, outside CI, at four
 crossings of the specification's ranges that the sign-off corners leave out.
@@ -161,8 +186,10 @@ row is met at every crossing, the comparator decides every case (1, 5, 10 and
 | | ls_up.ls_up_edge_ns | | 7.10 | 5.45 | 7.37 | 6.36 |
 | | ls_up.ls_dn_delay_ns | < 250 ns | 1.09 | 1.14 | 1.41 | 0.98 |
 | | ls_up.exc_delay_ns | < 250 ns | 6.89 | 5.37 | 7.13 | 7.89 |
+| decc_dnl | dnl.dnl_lsb | <= 0.5 LSB | 0.00002 | 0.000003 | 0.000003 | 0.00003 |
 
-The DECC's crossing reads its DC bench (dnl) and stands in `signoff/pending`.
+The DECC's crossing is its DC bench (dnl), which `make crossings` runs with
+the others.
 
 ## 3. Set-up and use
 
@@ -177,20 +204,25 @@ Two commands do all the set-up on a fresh machine:
     make sim      # the whole channel at tt, printing its figures
     make check    # the tests and the whole sign-off, as CI runs them
 
-CI runs the whole channel (chain bench) at every corner, 50 to 53 min each
-in the last run, and gives the trim bench 1 min, which its six whole-channel
-searches never meet. `make sim`, `make bench` and `make trim-negative` run through
-`build/sim.toml`, a configuration written by the Makefile that includes
-`signoff/leycal.toml` and multiplies every time-out by `PATIENCE` (80 by
-default), so they run the trim search to the end.
-`make bench BENCH=settle CORNER=ss_hot` runs one bench at one corner,
-`make trim-negative` runs the trim search at -20 fF, and `make logic-bench`
-runs the trim logic's self-checking bench. `make crossings` writes
-`build/crossings.toml`, which includes `signoff/leycal.toml` and the crossing
-corners, runs the short benches there with `CROSSINGS_JOBS` ngspice runs at
-once (2 by default), and writes their figures to `build/crossings/table.md`.
-It fails on a missing or unreadable figure and on a missed row. The Python
-packages come from `requirements.txt` (numpy, scipy, pytest).
+The design targets below run through `build/sim.toml`, a configuration
+written by the Makefile that includes `signoff/leycal.toml` and multiplies
+every time-out by `PATIENCE` (80 by default), so a loaded machine never cuts
+a run by hand. They are listed in the table below.
+
+| target | what it runs |
+|---|---|
+| `make bench BENCH=settle CORNER=ss_hot` | one bench at one corner, no mismatch samples |
+| `make trim-negative` | the whole channel at -20 fF of mismatch |
+| `make trim-beyond` | the whole channel at +150 fF, beyond the DECC's range |
+| `make logic-bench` | the trim logic's self-checking bench in Icarus |
+| `make crossings` | the short benches at the corner crossings (section 2.4) |
+
+`make crossings` writes `build/crossings.toml`, which includes
+`signoff/leycal.toml` and the crossing corners of `tb/crossings.toml`, runs
+the short benches there with `CROSSINGS_JOBS` ngspice runs at once (2 by
+default), and writes their figures to `build/crossings/table.md`. It fails on
+a missing or unreadable figure and on a missed row. The Python packages come
+from `requirements.txt` (numpy, scipy, pytest).
 
 ## 4. Logic
 
@@ -213,71 +245,128 @@ a period from bit 9 down. Bit 0 takes a majority of three compares. The bound of
 the result that a higher bit decided with one compare is then tested again by a
 majority of three, and the code moves one step where that test fails. The
 search runs at gain code 31 with srch set (the half-step shift), and `done`
-rises 17 periods after reset.
+rises 17 periods after reset. A search whose vote keeps bit 0 at code 1023 has
+no bound above to test, so there `done` rises after 14 periods.
+
+The self-checking bench (`tb/logic/leycal_ctrl_tb.sv`) checks the phase table,
+30 noise-free searches over the range and the cases listed below, and checks
+for unknown outputs at every falling clock edge. It also runs 2,000 seeded
+searches with 0.3 step rms of compare noise and 0.125 step of offset, whose
+share of results more than one step off (0.30 %) is a recorded figure.
+
+| case | count | checked |
+|---|---|---|
+| reset asserted in the settle periods, the bit decisions, the vote, the check and after done, some within 1 ns of a decision edge, some as 5 to 10 ns glitches | 14 | outputs at reset (code 512, srch high, done low, gain 31), 512 held for three periods, the finish time and the final code |
+| mismatch beyond the range, +-511.6 to +-20,000 steps, four with noise | 12 | every code change moves toward the end the code clamps at, so nothing wraps |
+| gain pin moved after done, six moves a search, some between clock edges | 4 | gain follows the pin while the code, srch and done stay put |
 
 ## 5. Verification
 
+### 5.1 Cost of the whole channel
+
 The whole channel is budgeted in time points and Newton iterations, because
-seconds vary with the machine and its load. The counts below come from the
+seconds vary with the machine and its load. It runs on trap at reltol 1e-3,
+with the supply ramp marked every 25 ns and every code edge marked every
+0.2 ns for 4 ns (design notes, section 8). The counts below come from the
 chain bench's own counters (`chain.ramp_*`, `chain.hold_*`, `chain.period_*`,
-printed by every chain run), in `signoff sim` runs of the chain at each corner,
-with five to eight ngspice runs on the machine at once (8 cores, one thread a
-run). They are runs S20 of the design notes, section 6.
+`chain.total_*`) in the CI run of section 2, where eight chain runs shared
+the 8 cores for their first 25 to 27 min (one thread a run).
 
 | part of the chain | span | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| supply ramp, VEXC after AVDD | 0 to 12 us | 2,862 iterations, 1,115 points, 144 s | 3,024 iterations, 144 s | 2,901 iterations, 150 s | 2,803 iterations, 139 s |
-| reset hold | 12 to 20 us | 365 iterations, 175 points, 18 s | 378 iterations | 372 iterations | 359 iterations |
-| search period 6 | 8 us | 2,586 iterations, 717 points, 96 s | 2,604 iterations, 710 points, 106 s | 2,379 iterations, 680 points, 82 s | 2,652 iterations, 735 points, 108 s |
-| whole chain | 172 us | 50,875 iterations, 14,307 points, 1,937 s | 48,734 iterations, 1,917 s | 45,871 iterations, 1,715 s | 50,969 iterations, 2,017 s |
+| supply ramp, VEXC after AVDD | 0 to 12 us | 4,950 iterations, 2,140 points, 169 s | 5,173 iterations, 2,167 points, 161 s | 4,955 iterations, 182 s | 4,829 iterations, 168 s |
+| reset hold | 12 to 20 us | 364 iterations, 175 points, 13 s | 371 iterations, 176 points, 11 s | 364 iterations | 356 iterations |
+| search period 6 | 8 us | 2,013 iterations, 570 points, 57 s | 2,054 iterations, 573 points, 60 s | 2,049 iterations, 560 points, 59 s | 2,050 iterations, 570 points, 63 s |
+| whole chain | 188 us | 45,211 iterations, 13,708 points, 1,601 s | 45,788 iterations, 13,863 points, 1,566 s | 45,329 iterations, 1,546 s | 46,020 iterations, 1,585 s |
 
-A search period therefore costs about 2,600 iterations and 720 points, 96 s
-of CPU at tt on the loaded machine in S20, within its budget of 100 s. In the
-whole CI run at 8359ac6 the same 2,586 iterations took 157 s at tt (144 to
-170 s at the four corners), with four chain runs and two settle runs on the
-machine; the counts are the same to the iteration, and each iteration cost
-about 62 ms against 38 ms in S20. Three changes
-brought it there from 7,500 iterations and 700 s. The logic's clock is a
-digital source whose rising edges a zero source marks, so the analog solver
-no longer resolves 64 clock edges a period. At tt on gear it gives the codes
-of every period, the residual and the current of an analog-clock run of the
-same deck (design notes, section 8). No other corner has been compared yet.
-The supply ramp is marked every 50 ns, which keeps the start-up events out of
-long steps. The chain then runs
-at reltol = 1e-3, which gives the codes, the residual and the current of a
-run at 1e-4 (design notes, section 6). The level shifters' edges now set most
-of a period's points. The 40 s aim, which would let CI fit a 2-core machine,
-is not reached.
+A search period therefore costs about 2,000 iterations and 570 points at
+tt, 57 s of CPU in CI, against 2,586 iterations, 96 s in S20 and 157 s in the
+CI run at 8359ac6 on gear. The same chain at tt, run by hand with one other
+chain run on the 8-core machine, took 66 s a period (33 ms an iteration),
+against the aim of 40 s on
+one quiet thread, which stays in `signoff/pending` after three recorded
+attempts (design notes, entry 8.4). Where a period's points come from was
+measured in period 6 at tt, and is listed below (design notes, runs V1 and
+V4).
 
-A whole sign-off run (`.ci/run` on a clone of main at commit 8359ac6, with
-no other run on the machine) took 5,464 s of wall time for its test command
-(91 min) and ended SIGNOFF OPEN. That is one minute over CI's budget of
-90 min on 8 cores, which `signoff/pending` lists. Its ngspice runs add up to
-about 542 core-minutes (the sum of each run's wall time, one thread each):
-chain 208, decc 190, settle 73, linearity 67 and the short benches 3. The
-flow adds about 4 min on 4 cores and the trim bench's six cut searches 3 min
-each. signoff starts the chain's four runs last, 37 min in. They took 50 to
-53 min with only the settle runs beside them, against 39 to 45 min under the
-load of the run at fcde8df (106 min, 663 core-minutes). They made the same
-iterations as then, at about 62 ms each against 38 ms in S20, so the chain
-sets CI's wall time and its CPU time varies with the machine. The
-DECC-carrying CDS periods of the run are listed below.
-
-| bench | runs | periods a run | periods in the run |
+| ticks | what happens | points (V1) | iterations (V4) |
 |---|---|---|---|
-| decc | 4 corners, 6 mismatch samples | 8 | 10 runs to the end (80) |
-| settle | 4 corners | 7 (5 with edges, 2 holds) | 4 runs to the end (28) |
-| linearity | 4 corners | 7 | 4 runs to the end (28) |
-| chain | 4 corners | 21.5 | 4 runs to the end (86) |
-| trim | 6 mismatch samples | about 20 | none, cut at 1 min |
+| 23 idle ticks | a clock mark only | 5 each | 30 each |
+| tick 2 | code lines switch, marked every 0.2 ns for 4 ns | 112 | 346 |
+| ticks 0, 1, 9, 15, 16, 17 | phase edges through the level shifters | 27 to 42 each | 140 to 224 each |
+| ticks 30 and 31 | STB rises and falls, the comparator decides | 34 each | 248 and 161 |
 
-Each DECC bench's `minutes` is about twice its slowest run there: decc 60
-(18 to 21 min), linearity 50 (15 to 17 min), settle 40 (17 to 19 min) and
-chain 110 (50 to 53 min). The run itself had chain 70 and settle 60, and
-signoff's patience of three triples every limit. The trim limit (1 min) is kept
-short on purpose, so that its six searches of about 35 min each stay out of
-CI while its row stays pending. On a 2-core machine the same CI would need
-about four and a half hours, beyond its 120-minute limit.
+V4 stops at every tick, which adds 10 points to every tick, so only its
+split between ticks carries over. The phase edges and the code tick hold
+three quarters of a period's points. A level shifter alone needs about 30
+points an edge however its latch and input stage are sized (V5), so the
+edges set the period.
+
+### 5.2 Ledger of the CI run
+
+The CI run of section 2 took 3,275 s (55 min) for its test command on
+8 cores. Two chain runs by hand (section 5.4) ran beside it at the lowest
+priority (nice 19). Its DECC-carrying runs are listed below in the order they
+started, with their start and end in minutes from the first ngspice run, as
+written by `scripts/ledger.py` from the run's folders. The chain runs are
+23.5 CDS periods each (20 us of ramp and reset hold, then 21 periods), decc
+10.4, settle and linearity 9.5. The tap bench carries the DECC for 6 us from
+an operating point, and the dnl bench for one operating point. The analysis
+minutes are ngspice's own total analysis time.
+
+| bench | run | periods | start (min) | end (min) | wall (min) | analysis (min) | iterations | points |
+|---|---|---|---|---|---|---|---|---|
+| chain | ss_cold | 23.5 | 0.0 | 26.2 | 26.2 | 26.1 | 45,788 | 13,863 |
+| chain | tt | 23.5 | 0.0 | 26.8 | 26.8 | 26.7 | 45,211 | 13,708 |
+| chain | tt_sample_4 | 23.5 | 0.0 | 26.9 | 26.9 | 26.9 | 45,826 | 13,859 |
+| chain | ss_hot | 23.5 | 0.0 | 25.8 | 25.8 | 25.8 | 45,329 | 13,866 |
+| chain | tt_sample_1 | 23.5 | 0.0 | 25.2 | 25.2 | 25.2 | 45,792 | 13,796 |
+| chain | tt_sample_2 | 23.5 | 0.0 | 27.1 | 27.1 | 27.0 | 45,408 | 13,730 |
+| chain | ff_hot | 23.5 | 0.0 | 26.5 | 26.5 | 26.4 | 46,020 | 14,015 |
+| chain | tt_sample_3 | 23.5 | 0.0 | 25.7 | 25.7 | 25.7 | 46,003 | 13,812 |
+| chain | tt_sample_5 | 23.5 | 25.3 | 51.5 | 26.3 | 26.2 | 45,832 | 13,789 |
+| chain | tt_sample_6 | 23.5 | 25.8 | 51.4 | 25.6 | 25.5 | 45,432 | 13,771 |
+| decc | tt | 10.4 | 25.9 | 37.9 | 12.0 | 11.9 | 21,087 | 6,329 |
+| decc | ss_cold | 10.4 | 26.2 | 37.7 | 11.5 | 11.5 | 20,414 | 6,220 |
+| decc | ss_hot | 10.4 | 26.5 | 37.1 | 10.6 | 10.5 | 19,398 | 6,056 |
+| decc | ff_hot | 10.4 | 26.8 | 38.3 | 11.5 | 11.5 | 20,376 | 6,288 |
+| dnl | tt | op | 27.0 | 27.0 | 0.1 | 0.0 |  |  |
+| dnl | ss_cold | op | 27.1 | 27.2 | 0.1 | 0.0 |  |  |
+| dnl | ss_hot | op | 27.1 | 27.2 | 0.1 | 0.0 |  |  |
+| dnl | ff_hot | op | 27.2 | 27.3 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_1 | op | 27.2 | 27.3 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_2 | op | 27.3 | 27.4 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_3 | op | 27.3 | 27.4 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_4 | op | 27.4 | 27.5 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_5 | op | 27.4 | 27.5 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_6 | op | 27.5 | 27.6 | 0.1 | 0.0 |  |  |
+| linearity | tt | 9.5 | 27.5 | 38.0 | 10.4 | 10.4 | 19,742 | 5,636 |
+| linearity | ss_cold | 9.5 | 27.6 | 37.6 | 10.0 | 9.9 | 18,553 | 5,453 |
+| linearity | ss_hot | 9.5 | 37.1 | 47.5 | 10.3 | 10.2 | 17,705 | 5,374 |
+| linearity | ff_hot | 9.5 | 37.6 | 48.2 | 10.6 | 10.6 | 18,826 | 5,580 |
+| settle | tt | 9.5 | 37.8 | 49.3 | 11.6 | 11.5 | 21,239 | 6,730 |
+| settle | ss_cold | 9.5 | 37.9 | 50.6 | 12.7 | 12.7 | 20,945 | 6,651 |
+| settle | ss_hot | 9.5 | 38.0 | 49.6 | 11.6 | 11.6 | 19,849 | 6,369 |
+| settle | ff_hot | 9.5 | 38.4 | 50.4 | 12.0 | 12.0 | 20,615 | 6,634 |
+| tap | tt | 6 us | 48.9 | 53.1 | 4.1 | 4.0 | 3,726 | 1,459 |
+| tap | ss_cold | 6 us | 49.3 | 53.2 | 3.9 | 3.8 | 3,661 | 1,449 |
+| tap | ss_hot | 6 us | 49.6 | 53.4 | 3.8 | 3.7 | 3,631 | 1,426 |
+| tap | ff_hot | 6 us | 50.4 | 54.2 | 3.8 | 3.7 | 3,645 | 1,446 |
+
+runs: 36, span 54.2 min, 414 core-minutes of wall time
+
+signoff starts its runs in the order of the rows that need them, so the ten
+chain runs start first and run in two waves, eight at once and then the last
+two samples beside decc, linearity and settle. The chains set CI's wall time.
+The ngspice runs add up to 415 core-minutes of wall time (the
+sum of each run's wall time, one thread each): chain 262, decc 46, settle 48,
+linearity 41, tap 16 and the short benches 2. The flow adds about 7 min on 4
+cores. Against the run at 8359ac6 (91 min, 542 core-minutes) the decc bench
+lost its six samples to the DC bench, and the chain, now 188 us with the
+gain-0 reads and run ten times instead of four, costs 26 min a run against
+50 to 53, because trap takes a fifth fewer iterations and each iteration
+cost 35 ms against 62. A 2-core machine would need about 210 min for the same
+runs, beyond CI's 120 min, which `signoff/pending` lists.
 
 The decc, linearity and settle benches print their own counts
 (`start_iter_per_us` and `start_points_per_us` from 0 to their first stored
@@ -291,9 +380,6 @@ the figures below, per simulated microsecond after the first stored point
 | linearity | 1e-3, code set at 12 us | 280 iterations, 72 points | 257, 69 | 243, 68 | 266, 71 |
 | settle | 1e-4 | 271 iterations, 85 points | 262, 82 | 253, 80 | 272, 86 |
 
-A decc run at tt took 21,087 iterations and 6,329 points, against 31,127 and
-9,351 at reltol = 1e-4 in the run at fcde8df.
-
 The run times of the short benches are listed below.
 
 | run | what was measured | result |
@@ -304,8 +390,42 @@ The run times of the short benches are listed below.
 | noise | tt | about 10 s |
 | comparator | tt | 49 s (first cut) |
 | ls_up, with the real D0 bank | tt and ss_cold | 194 s and 224 s of CPU, 3,733 and 4,143 iterations |
-| logic (make logic-bench) | 30 searches noise-free, 2,000 noisy | 9.6 s |
+| dnl | every corner and six samples | 70 to 90 iterations, 1 to 4 s each |
+| tap | every corner | 3,631 to 3,726 iterations, 143 to 193 s of CPU |
+| logic (make logic-bench) | 30 searches noise-free, 30 edge cases, 2,000 noisy | about 6 s |
 | flow (bash flow/run_flow.sh) | synthesis to routed GDS, timing at slow and fast, DRC | 6.6 min |
+
+### 5.3 Solver settings judged on the search's codes
+
+A looser solver setting can keep every read of the search and still flip a
+comparator decision, so every setting of the chain is judged on the codes
+of every period at every corner and in every sample, against gear at the
+same reltol. Trap ends every one of the ten runs on gear's code. In three of
+them (tt, samples 3 and 6) it decided a +20 to +24 mV input negative where
+gear decides it positive, and the search reached the same code through its
+final retest. Marking the STB edge every 0.5 ns from 3 to 13 ns after its
+clock edge gave trap gear's decisions at tt and in samples 3 and 6, but in
+CI it stopped sample 5 with "timestep too small" at the STB falling edge of
+period 18, so the chain runs without those marks and the finding stands in
+`signoff/pending`. The code sequences are listed side by side in the design
+notes, entry 8.5, and the CI run's codes match those of run V1 in every
+period of every run (entry 8.9).
+
+### 5.4 Clock, edge cases and tests
+
+The chain's logic clock is a digital source whose rising edges a zero source
+marks. An analog-clock copy of the chain at tt, run by hand on gear, took the
+same code in every period as the digital-clock chain on gear, with reads
+within 0.11 mV from period 4 on and 0.0037 against 0.0038 fF (design notes,
+section 9). The analog clock cost 4,438 iterations a period against 2,760.
+
+The whole channel was also run by hand beyond the normal case, as listed
+below (tt, the chain bench's deck).
+
+| run | mismatch | result |
+|---|---|---|
+| `make trim-negative` | -20 fF | stopped with "timestep too small" at 4.587 us, in the supply ramp where the bias cell starts (design notes, entry 8.11) |
+| `make trim-beyond` | +150 fF | @@BEYOND@@ |
 
 The failures met and what was tried are recorded in `doc/design_notes.md`,
 and the review findings with their coverage in `doc/design_review.rst`. The

@@ -603,6 +603,27 @@ and only their counts compare. The run table is given below.
    `signoff/pending`. Mismatch of the tree's PMOS thresholds and the tap's
    wiring capacitance are not in the bench and would slow the ramp.
 
+9. **The CI run repeats V1 and V2 exactly.** The chain runs of the CI run at
+   813a0c7 took the same code and the same read in every period
+   of every corner and sample as V1 and V2 (within 0.1 uV), with the same counts, so the
+   codes of entry 8.5 are the CI run's. Their trim residual in steps is
+   0.150, 0.270, 0.815, 0.181, 0.388 and 0.434 in samples 1 to 6.
+10. **A period costs 57 s in CI and 66 s beside one other run.** In the CI
+    run a search period at tt took 2,013 iterations in 57 s (28 ms an
+    iteration) with eight chain runs on the 8 cores. The same deck, run by
+    hand to 76 us with one other chain run on the machine, took 2,021
+    iterations in 66 s (33 ms an iteration). Why an iteration cost more
+    there than in CI was not traced. No quieter run was made. The ledger of
+    the CI run is in the README, section 5.2.
+11. **The chain at -20 fF stopped in the supply ramp.** `make trim-negative`
+    (the chain deck with the mismatch at -20 fF, tt) stopped with "timestep
+    too small" at 4.587 us, where DVDD passes about 0.5 V and the bias cell
+    starts, the place where the ramp stopped before it was marked (entry
+    6.2). With +20 fF every corner and sample passes it, so the 25 ns marks
+    leave the ramp on trap without margin. The case stands in
+    `signoff/pending`, and finer ramp marks or gear for the ramp alone were
+    not tried.
+
 ## 9. Corner crossings and the analog-clock check
 
 The short benches were run once at four crossings of the specification's
