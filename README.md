@@ -280,11 +280,10 @@ the 8 cores for their first 25 to 27 min (one thread a run).
 | whole chain | 188 us | 45,211 iterations, 13,708 points, 1,601 s | 45,788 iterations, 13,863 points, 1,566 s | 45,329 iterations, 1,546 s | 46,020 iterations, 1,585 s |
 
 A search period therefore costs about 2,000 iterations and 570 points at
-tt, 57 s of CPU in CI, against 2,586 iterations, 96 s in S20 and 157 s in the
+tt, 57 s in CI, against 2,586 iterations, 96 s in S20 and 157 s in the
 CI run at 8359ac6 on gear. The same chain at tt, run by hand with one other
 chain run on the 8-core machine, took 66 s a period (33 ms an iteration),
-against the aim of 40 s on
-one quiet thread, which stays in `signoff/pending` after three recorded
+against the aim of 40 s on one quiet thread, which stays in `signoff/pending` after three recorded
 attempts (design notes, entry 8.4). Where a period's points come from was
 measured in period 6 at tt, and is listed below (design notes, runs V1 and
 V4).
@@ -400,8 +399,9 @@ The run times of the short benches are listed below.
 A looser solver setting can keep every read of the search and still flip a
 comparator decision, so every setting of the chain is judged on the codes
 of every period at every corner and in every sample, against gear at the
-same reltol. Trap ends every one of the ten runs on gear's code. In three of
-them (tt, samples 3 and 6) it decided a +20 to +24 mV input negative where
+same reltol. Trap ends every one of the ten runs on gear's code (samples 1
+and 2 against the gear runs of the design review, R25, because gear with the
+chain's code marks stops there). In three of them (tt, samples 3 and 6) it decided a +20 to +24 mV input negative where
 gear decides it positive, and the search reached the same code through its
 final retest. Marking the STB edge every 0.5 ns from 3 to 13 ns after its
 clock edge gave trap gear's decisions at tt and in samples 3 and 6, but in
@@ -425,7 +425,7 @@ below (tt, the chain bench's deck).
 | run | mismatch | result |
 |---|---|---|
 | `make trim-negative` | -20 fF | stopped with "timestep too small" at 4.587 us, in the supply ramp where the bias cell starts (design notes, entry 8.11) |
-| `make trim-beyond` | +150 fF | @@BEYOND@@ |
+| `make trim-beyond` | +150 fF | to the end: the code clamps at 1023 and nothing wraps; the residual is 22.3 fF at gain code 0 (150 fF less the 127.8 fF range), 163.0 uA; at gain code 31 that residual drives the PGA into its rails (32.98 mV/fF for the 1 fF step against 159), so the gain-31 figure (90 fF) is no residual |
 
 The failures met and what was tried are recorded in `doc/design_notes.md`,
 and the review findings with their coverage in `doc/design_review.rst`. The
