@@ -106,11 +106,20 @@ crossings: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The verdict is signoff's last line; only SIGNOFF PASS is signed off
-check: test rtl
+# Each drawn leaf is judged in its own configuration first, in seconds, and
+# the channel last. The verdict is signoff's last line of each run; only
+# SIGNOFF PASS is signed off. Every configuration runs even after a failure.
+LEAF_CONFIGS := $(LEAVES:%=signoff/%.toml)
+
+check: test rtl layout
 	@echo "---- signoff/pending"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	for config in $(LEAF_CONFIGS) $(CONFIG); do \
+		echo "---- signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
