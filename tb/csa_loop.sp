@@ -41,8 +41,8 @@ Rpmb  PMB VSS 1k
 * The pair is retyped at decc_sw's size. An instance of decc_sw leaves one
 * NAND node between two off switches, which lost the operating point at
 * ss_hot, and rshunt on every node spoils the gain-code-0 loop at ff_hot.
-XCD1  SUMP FAR cap_cmim w=9.185u l=9.185u
-XCD2  SUMN FAR cap_cmim w=9.185u l=9.185u
+XCD1  SUMP FAR cap_cmim w=9.16u l=9.16u
+XCD2  SUMN FAR cap_cmim w=9.16u l=9.16u
 Rfar  FAR VREF 1k
 Vref  VREF VSS 1.25
 
