@@ -130,7 +130,7 @@ def linearity():
     sources stopped the deck with "timestep too small" at a phase corner.
     """
     return (normal_phases(len(LINEARITY_SIGNAL_FF)) + [steps("DCS", "DCS", LINEARITY_SIGNAL_FF, 4)]
-            + code_marks([CODE_SET]) + [".options reltol=1e-3"])
+            + code_marks([CODE_SET]) + fine_ramp_marks() + [".options reltol=1e-3"])
 
 
 
@@ -151,7 +151,7 @@ def decc():
     lines += [code_source(bit, DECC_CODES) for bit in range(10)]
     lines.append(steps("DCS", "DCS", DECC_NULL_FF, 4))
     changes = [at(period, 2) for period in range(1, len(DECC_CODES)) if DECC_CODES[period] != DECC_CODES[period - 1]]
-    return lines + code_marks(changes) + [".options reltol=1e-3"]
+    return lines + code_marks(changes) + fine_ramp_marks() + [".options reltol=1e-3"]
 
 
 CODE_MARK = 0.1e-9
@@ -276,11 +276,12 @@ CHAIN_MARK = 0.2e-9
 CHAIN_MARK_SPAN = 4e-9
 
 
-def chain_ramp_marks():
-    """Time points between those of the channel's VRMP, so the chain's ramp is marked every 25 ns.
+def fine_ramp_marks():
+    """Time points between those of the channel's VRMP, so the ramp is marked every 25 ns.
 
-    On trap the ramp stopped at ss_cold with 50 ns marks (kit notes, cost of
-    the whole channel).
+    With 50 ns marks the chain on trap stopped in the ramp at ss_cold (kit
+    notes, cost of the whole channel), and the decc and linearity decks on
+    the extracted core stopped at 4.53 us at tt (design notes, entry 10.3).
     """
     points = ["0 0"] + [f"{(index + 0.5) * RAMP_MARK * 1e9:g}n 0" for index in range(round(RAMP_END / RAMP_MARK))]
     return [wrap("RMP2", "ramp_marks2", points), "RRMP2      ramp_marks2 0 1k"]
@@ -315,7 +316,7 @@ def chain_stimulus():
 
 
 def chain():
-    return (clock() + chain_ramp_marks() + chain_code_marks() + chain_stimulus()
+    return (clock() + fine_ramp_marks() + chain_code_marks() + chain_stimulus()
             + [".options method=trap reltol=1e-3"])
 
 
