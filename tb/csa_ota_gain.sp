@@ -41,7 +41,6 @@ LCM    CMR   xota.cmfb 1G
 
 .control
 op
-let vcm_err = (v(outp) + v(outn))/2 - v(vocm)
 ac dec 10 1 100
 let adm = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let a0 = db(adm)[0]
