@@ -130,7 +130,7 @@ def linearity():
     sources stopped the deck with "timestep too small" at a phase corner.
     """
     return (normal_phases(len(LINEARITY_SIGNAL_FF)) + [steps("DCS", "DCS", LINEARITY_SIGNAL_FF, 4)]
-            + code_marks([CODE_SET]) + fine_ramp_marks() + [".options reltol=1e-3"])
+            + code_marks([CODE_SET]) + fine_ramp_marks() + start_marks() + [".options reltol=1e-3"])
 
 
 
@@ -151,7 +151,7 @@ def decc():
     lines += [code_source(bit, DECC_CODES) for bit in range(10)]
     lines.append(steps("DCS", "DCS", DECC_NULL_FF, 4))
     changes = [at(period, 2) for period in range(1, len(DECC_CODES)) if DECC_CODES[period] != DECC_CODES[period - 1]]
-    return lines + code_marks(changes) + fine_ramp_marks() + [".options reltol=1e-3"]
+    return lines + code_marks(changes) + fine_ramp_marks() + start_marks() + [".options reltol=1e-3"]
 
 
 CODE_MARK = 0.1e-9
@@ -287,6 +287,23 @@ def fine_ramp_marks():
     return [wrap("RMP2", "ramp_marks2", points), "RRMP2      ramp_marks2 0 1k"]
 
 
+START_MARK = 10e-9
+START_SPAN = (3e-6, 7e-6)
+
+
+def start_marks():
+    """Time points every 10 ns from 3 to 7 us, where the bias cell starts during the ramp.
+
+    With 25 ns marks trap stopped there in mismatch sample 5 of the chain on
+    the extracted core (4.584 us), and so did the -20 fF chain on the
+    schematic (4.587 us). At 10 ns both pass (design notes, entry 10.7).
+    """
+    first, last = START_SPAN
+    count = round((last - first) / START_MARK)
+    points = ["0 0"] + [f"{(first + index * START_MARK) * 1e9:g}n 0" for index in range(count + 1)]
+    return [wrap("RMP3", "start_marks", points), "RRMP3      start_marks 0 1k"]
+
+
 def chain_code_marks():
     """Time points every 0.2 ns for 4 ns from the clock edge that starts tick 2 of every period.
 
@@ -316,7 +333,7 @@ def chain_stimulus():
 
 
 def chain():
-    return (clock() + fine_ramp_marks() + chain_code_marks() + chain_stimulus()
+    return (clock() + fine_ramp_marks() + start_marks() + chain_code_marks() + chain_stimulus()
             + [".options method=trap reltol=1e-3"])
 
 

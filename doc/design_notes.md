@@ -738,6 +738,9 @@ and 4.
 | W11 | tap | ss_cold | as committed | 3.154 us |
 | W12 | csa_loop | ss_cold | 1 F injection | 51.7 deg at 0.63 MHz |
 | W13 | csa_loop | all four | 1 uF injection, extracted and `--schematic` | 85.9 to 87.0 deg, and 86.0 to 87.1 deg |
+| W14 | `.ci/run` at cbeeeb9 | whole | red: chain tt_sample_5 "timestep too small" at 4.584 us (node avdd); every other row met |
+| W15 | chain deck of W14's sample 5, to 8 us | tt, sample 5 | as W14, or 10 ns marks from 3.5 to 6.5 us, 5 ns from 4 to 5.5 us, or 12.5 ns over the whole ramp | stop at 4.584 us; the three others pass, 5,958, 5,632 and 6,470 iterations to 8 us |
+| W16 | chain deck of W14 at tt with -20 fF, to 8 us | tt | as W14, or 10 ns marks from 3.5 to 6.5 us | both pass (3,492 and 5,879 iterations) |
 
 1. **The feedback and storage capacitors came out large.** Magic extracts
    about 0.66 fF from each MIM's top plate to the Metal5 rim of its own
@@ -781,4 +784,15 @@ and 4.
 6. **Lone Metal4 pads broke DRC** (M4.d, minimum area) where the OTA's
    Metal3-to-Metal5 stacks reach its MIM plates. Each pad now carries a
    Metal4 box of the minimum area.
+7. **Mismatch sample 5 of the chain stopped in the supply ramp on the
+   extracted core** (W14), at 4.584 us, where the bias cell starts, on trap
+   with the ramp marked every 25 ns. The first CI run with the drawn core was
+   red for this alone. The same deck passes with 10 ns marks over the start
+   (W15), and the -20 fF chain, which stopped there on the schematic (entry
+   8.11), passes both with and without them on the extracted core (W16), so
+   the stop comes and goes with small changes of the circuit. The chain,
+   decc and linearity decks now carry a third zero source (VRMP3) with a
+   time point every 10 ns from 3 to 7 us, which covers the bias start at
+   every corner. It costs about 2,400 iterations a run (W16), about one
+   search period.
 
