@@ -272,8 +272,8 @@ def ramp_marks():
 CHAIN_PERIODS = 21
 CHAIN_SIGNAL_FF = {18: 1, 19: 0, 20: 1}     # period: signal from its tick 4
 CHAIN_GAIN_ZERO = 19                        # the gain pin falls to 0 at tick 2
-CHAIN_MARK = 0.2e-9
-CHAIN_MARK_SPAN = 4e-9
+CHAIN_MARK = 0.1e-9
+CHAIN_MARK_SPAN = 10e-9
 
 
 def fine_ramp_marks():
@@ -305,10 +305,12 @@ def start_marks():
 
 
 def chain_code_marks():
-    """Time points every 0.2 ns for 4 ns from the clock edge that starts tick 2 of every period.
+    """Time points every 0.1 ns for 10 ns from the clock edge that starts tick 2 of every period.
 
     The code lines switch there. Without the marks the whole channel with
-    mismatch stopped with "timestep too small" at a code change.
+    mismatch stopped with "timestep too small" at a code change, and with
+    0.2 ns marks for 4 ns four runs of one CI run stopped 3 to 5.5 ns after
+    the edge (design notes, entry 10.8). The decc bench carries the same marks.
     """
     span = round(CHAIN_MARK_SPAN / CHAIN_MARK)
     points = [f"{index * CHAIN_MARK * 1e9:.1f}n 0" for index in range(span + 1)] + [f"{PERIOD * 1e9:g}n 0"]

@@ -741,6 +741,7 @@ and 4.
 | W14 | `.ci/run` at cbeeeb9 | whole | red: chain tt_sample_5 "timestep too small" at 4.584 us (node avdd); every other row met |
 | W15 | chain deck of W14's sample 5, to 8 us | tt, sample 5 | as W14, or 10 ns marks from 3.5 to 6.5 us, 5 ns from 4 to 5.5 us, or 12.5 ns over the whole ramp | stop at 4.584 us; the three others pass, 5,958, 5,632 and 6,470 iterations to 8 us |
 | W16 | chain deck of W14 at tt with -20 fF, to 8 us | tt | as W14, or 10 ns marks from 3.5 to 6.5 us | both pass (3,492 and 5,879 iterations) |
+| W17 | `.ci/run` at e21a7f8 | whole, stopped after the first wave | the ramp marked every 10 ns from 3 to 7 us: tt, ss_cold, ss_hot, samples 3 and 4 to the end; ff_hot and samples 1, 2 and 6 "timestep too small" 3 to 5.5 ns after a tick-2 code edge (99.504, 67.505, 115.506 and 27.505 us) |
 
 1. **The feedback and storage capacitors came out large.** Magic extracts
    about 0.66 fF from each MIM's top plate to the Metal5 rim of its own
@@ -795,4 +796,12 @@ and 4.
    time point every 10 ns from 3 to 7 us, which covers the bias start at
    every corner. It costs about 2,400 iterations a run (W16), about one
    search period.
+8. **The start marks moved the chain's stops to the code edges** (W17). With
+   only the ramp changed, four of the eight runs of the first wave stopped 3
+   to 5.5 ns after a tick-2 edge, past the end of the chain's 0.2 ns marks
+   (4 ns), where the same deck had passed before. Gear with those marks had
+   stopped two samples in the same place (entry 8.5). The chain's code edges
+   are now marked every 0.1 ns for 10 ns, as the decc bench's are. The run
+   that carries this change is the CI run recorded in the README; no other
+   run of it was made.
 
