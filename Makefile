@@ -22,7 +22,12 @@ RTL       := rtl/leycal_ctrl.sv
 COSIM_VVP := $(BUILD)/rtl/leycal_ctrl_cosim.vvp
 LOGIC_VVP := $(BUILD)/rtl/leycal_ctrl_tb.vvp
 
-.PHONY: all setup rtl sim-config sim bench trim-negative trim-beyond crossings logic-bench test check clean
+# Drawn leaves of the CSA core, written by their KLayout scripts
+PYTHON_EXE ?= /opt/eda/bin/python3
+LEAVES     := csa_ota csa_fb decc_sw
+GDS        := $(LEAVES:%=$(BUILD)/gds/%.gds)
+
+.PHONY: all setup rtl layout layout-png sim-config sim bench trim-negative trim-beyond crossings logic-bench test check clean
 
 all: rtl
 
@@ -53,6 +58,20 @@ logic-bench: $(LOGIC_VVP)
 	grep -E '^[a-z_]+ = ' $(BUILD)/rtl/logic.log
 	grep -q '^failures = ' $(BUILD)/rtl/logic.log
 	grep -q '^unknown_outputs = ' $(BUILD)/rtl/logic.log
+
+# ------------------------------------------------------------------ layout
+
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/$*.py $@
+
+# Pictures for doc/, rewritten from the GDS just built
+layout-png: layout
+	for leaf in $(LEAVES); do \
+		$(PYTHON_EXE) -c "import sys; sys.path.insert(0, 'layout'); import kit; kit.png('$(BUILD)/gds/'+sys.argv[1]+'.gds', 'doc/layout_'+sys.argv[1]+'.png')" $$leaf || exit 1; \
+	done
 
 # ------------------------------------------------------------------ simulation
 
@@ -87,11 +106,20 @@ crossings: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The verdict is signoff's last line; only SIGNOFF PASS is signed off
-check: test rtl
+# Each drawn leaf is judged in its own configuration first, in seconds, and
+# the channel last. The verdict is signoff's last line of each run; only
+# SIGNOFF PASS is signed off. Every configuration runs even after a failure.
+LEAF_CONFIGS := $(LEAVES:%=signoff/%.toml)
+
+check: test rtl layout
 	@echo "---- signoff/pending"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	for config in $(LEAF_CONFIGS) $(CONFIG); do \
+		echo "---- signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

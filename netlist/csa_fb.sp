@@ -5,10 +5,8 @@
 .subckt csa_fb INP INN OUTP OUTN PMB PH1A PH1AB AVDD VSS
 
 * ------------------------------------------------------------------ feedback
-XCF1  INP  OUTN cap_cmim w=9.08u l=9.08u                   ; Cf = 125 fF, top plate on INP
-XCF2  INN  OUTP cap_cmim w=9.08u l=9.08u                   ; twin of XCF1, Cf on INN
-XCB1  OUTN VSS  cparasitic c=8f                            ; bottom plate, estimate
-XCB2  OUTP VSS  cparasitic c=8f
+XCF1  INP  OUTN cap_cmim w=9.00u l=9.00u                   ; Cf = 125 fF with its wiring, top plate on INP
+XCF2  INN  OUTP cap_cmim w=9.00u l=9.00u                   ; twin of XCF1, Cf on INN
 
 * ------------------------------------------------------------------ reset
 XRN1  INP  PH1A  OUTN VSS  sg13_hv_nmos w=2u l=0.45u ng=1  ; reset TG, fast reset of Cf
@@ -19,10 +17,5 @@ XRP2  INN  PH1AB OUTP AVDD sg13_hv_pmos w=4u l=0.45u ng=1  ; as XRP1
 * ------------------------------------------------------------------ cancel pair
 XCC1  INP  PMB  cap_cmim w=25.77u l=25.77u                 ; Ccc = 1 pF, matches the sensor
 XCC2  INN  PMB  cap_cmim w=25.77u l=25.77u                 ; twin of XCC1
-XCB3  PMB  VSS  cparasitic c=100f                          ; both bottom plates, estimate
-
-* ------------------------------------------------------------------ wire loads (estimates)
-XCW1  INP  VSS  cparasitic c=10f
-XCW2  INN  VSS  cparasitic c=10f
 
 .ends csa_fb

@@ -10,11 +10,11 @@ XM1A  FN   INP  TAIL VSS  sg13_hv_nmos w=10u l=1u ng=1     ; 20 uA a side, 235 u
 XM1B  FN   INP  TAIL VSS  sg13_hv_nmos w=10u l=1u ng=1     ; twin of XM1A, cross-quad
 XM2A  FP   INN  TAIL VSS  sg13_hv_nmos w=10u l=1u ng=1     ; twin of XM1A, cross-quad
 XM2B  FP   INN  TAIL VSS  sg13_hv_nmos w=10u l=1u ng=1     ; twin of XM1A, cross-quad
-XM0   TAIL IBN  VSS  VSS  sg13_hv_nmos w=16u l=2u ng=1     ; 40 uA, 8x master
+XM0   TAIL IBN  VSS  VSS  sg13_hv_nmos w=16u l=2u ng=2     ; 40 uA, 8x master, two 8u fingers
 
 * ------------------------------------------------------------------ folded cascode
-XMP1  FP   VBP  AVDD AVDD sg13_hv_pmos w=24u l=2u ng=1     ; 35 uA, 0.4 V Vov keeps gm low
-XMP2  FN   VBP  AVDD AVDD sg13_hv_pmos w=24u l=2u ng=1     ; twin of XMP1
+XMP1  FP   VBP  AVDD AVDD sg13_hv_pmos w=24u l=2u ng=3     ; 35 uA, 0.4 V Vov keeps gm low, 8u fingers
+XMP2  FN   VBP  AVDD AVDD sg13_hv_pmos w=24u l=2u ng=3     ; twin of XMP1
 XMP3  OUTP VBPC FP   AVDD sg13_hv_pmos w=8u  l=1u ng=1     ; short l, high folding pole
 XMP4  OUTN VBPC FN   AVDD sg13_hv_pmos w=8u  l=1u ng=1     ; twin of XMP3
 XMN3  OUTP VBNC DP   VSS  sg13_hv_nmos w=8u  l=2u ng=1     ; long l for A0
@@ -54,12 +54,5 @@ XS6N  AN   PH2  OUTN VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1  ; as XS1N
 XS6P  AN   PH2B OUTN AVDD sg13_hv_pmos w=0.6u l=0.45u ng=1  ; as XS1P
 XS7   BP   PH2  CMFB VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1  ; as XS1N
 XS8   BN   PH2  CMFB VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1  ; as XS1N
-
-* ------------------------------------------------------------------ wire loads (estimates)
-XCW1  OUTP VSS  cparasitic c=10f
-XCW2  OUTN VSS  cparasitic c=10f
-XCW3  FP   VSS  cparasitic c=5f
-XCW4  FN   VSS  cparasitic c=5f
-XCW5  CMFB VSS  cparasitic c=5f
 
 .ends csa_ota

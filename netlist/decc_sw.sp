@@ -8,8 +8,10 @@
 .subckt decc_sw INP INN TAP VREF VREF1 SRCH SRCHB PH1D PH1DB PH2 PH2B AVDD VSS
 
 * storage pair, near plates on the CSA inputs
-XCP   INP  FARP cap_cmim w=9.185u l=9.185u  ; Coff' 128 fF: 1.5 fF/um^2 x 84.36 um^2 + 0.04 fF/um x 36.74 um
-XCN   INN  FARN cap_cmim w=9.185u l=9.185u  ; matched twin of XCP
+* Each plate is drawn 0.7 fF short of Coff' = 128 fF, because the drawn top
+* plate adds that much fringe to its own bottom plate in the extraction.
+XCP   INP  FARP cap_cmim w=9.16u l=9.16u    ; 127.3 fF: 1.5 fF/um^2 x 83.91 um^2 + 0.04 fF/um x 36.64 um
+XCN   INN  FARN cap_cmim w=9.16u l=9.16u    ; matched twin of XCP
 
 * INP half: TAP on PH1D, then VREF (or VREF1 while searching) on PH2
 XSP1N FARP PH1D  TAP   VSS  sg13_hv_nmos w=1u l=0.45u ng=1       ; TG, any tap from 0 to VEXC
@@ -38,11 +40,5 @@ XGB3  SRCONB PH2   AVDD  AVDD sg13_hv_pmos w=1u l=0.45u ng=1     ; NAND pull-up,
 XGB4  SRCONB SRCH  AVDD  AVDD sg13_hv_pmos w=1u l=0.45u ng=1     ; NAND pull-up
 XGB5  SRCON  SRCONB AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1     ; inverter
 XGB6  SRCON  SRCONB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1   ; inverter pull-down
-
-* bottom plates and wiring (estimates)
-XCW1  FARP VSS  cparasitic c=8f
-XCW2  FARN VSS  cparasitic c=8f
-XCW3  INP  VSS  cparasitic c=3f
-XCW4  INN  VSS  cparasitic c=3f
 
 .ends decc_sw

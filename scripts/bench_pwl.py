@@ -130,7 +130,7 @@ def linearity():
     sources stopped the deck with "timestep too small" at a phase corner.
     """
     return (normal_phases(len(LINEARITY_SIGNAL_FF)) + [steps("DCS", "DCS", LINEARITY_SIGNAL_FF, 4)]
-            + code_marks([CODE_SET]) + [".options reltol=1e-3"])
+            + code_marks([CODE_SET]) + fine_ramp_marks() + start_marks() + [".options reltol=1e-3"])
 
 
 
@@ -151,7 +151,7 @@ def decc():
     lines += [code_source(bit, DECC_CODES) for bit in range(10)]
     lines.append(steps("DCS", "DCS", DECC_NULL_FF, 4))
     changes = [at(period, 2) for period in range(1, len(DECC_CODES)) if DECC_CODES[period] != DECC_CODES[period - 1]]
-    return lines + code_marks(changes) + [".options reltol=1e-3"]
+    return lines + code_marks(changes) + fine_ramp_marks() + start_marks() + [".options reltol=1e-3"]
 
 
 CODE_MARK = 0.1e-9
@@ -272,25 +272,45 @@ def ramp_marks():
 CHAIN_PERIODS = 21
 CHAIN_SIGNAL_FF = {18: 1, 19: 0, 20: 1}     # period: signal from its tick 4
 CHAIN_GAIN_ZERO = 19                        # the gain pin falls to 0 at tick 2
-CHAIN_MARK = 0.2e-9
-CHAIN_MARK_SPAN = 4e-9
+CHAIN_MARK = 0.1e-9
+CHAIN_MARK_SPAN = 10e-9
 
 
-def chain_ramp_marks():
-    """Time points between those of the channel's VRMP, so the chain's ramp is marked every 25 ns.
+def fine_ramp_marks():
+    """Time points between those of the channel's VRMP, so the ramp is marked every 25 ns.
 
-    On trap the ramp stopped at ss_cold with 50 ns marks (kit notes, cost of
-    the whole channel).
+    With 50 ns marks the chain on trap stopped in the ramp at ss_cold (kit
+    notes, cost of the whole channel), and the decc and linearity decks on
+    the extracted core stopped at 4.53 us at tt (design notes, entry 10.3).
     """
     points = ["0 0"] + [f"{(index + 0.5) * RAMP_MARK * 1e9:g}n 0" for index in range(round(RAMP_END / RAMP_MARK))]
     return [wrap("RMP2", "ramp_marks2", points), "RRMP2      ramp_marks2 0 1k"]
 
 
+START_MARK = 10e-9
+START_SPAN = (3e-6, 7e-6)
+
+
+def start_marks():
+    """Time points every 10 ns from 3 to 7 us, where the bias cell starts during the ramp.
+
+    With 25 ns marks trap stopped there in mismatch sample 5 of the chain on
+    the extracted core (4.584 us), and so did the -20 fF chain on the
+    schematic (4.587 us). At 10 ns both pass (design notes, entry 10.7).
+    """
+    first, last = START_SPAN
+    count = round((last - first) / START_MARK)
+    points = ["0 0"] + [f"{(first + index * START_MARK) * 1e9:g}n 0" for index in range(count + 1)]
+    return [wrap("RMP3", "start_marks", points), "RRMP3      start_marks 0 1k"]
+
+
 def chain_code_marks():
-    """Time points every 0.2 ns for 4 ns from the clock edge that starts tick 2 of every period.
+    """Time points every 0.1 ns for 10 ns from the clock edge that starts tick 2 of every period.
 
     The code lines switch there. Without the marks the whole channel with
-    mismatch stopped with "timestep too small" at a code change.
+    mismatch stopped with "timestep too small" at a code change, and with
+    0.2 ns marks for 4 ns four runs of one CI run stopped 3 to 5.5 ns after
+    the edge (design notes, entry 10.8). The decc bench carries the same marks.
     """
     span = round(CHAIN_MARK_SPAN / CHAIN_MARK)
     points = [f"{index * CHAIN_MARK * 1e9:.1f}n 0" for index in range(span + 1)] + [f"{PERIOD * 1e9:g}n 0"]
@@ -315,7 +335,7 @@ def chain_stimulus():
 
 
 def chain():
-    return (clock() + chain_ramp_marks() + chain_code_marks() + chain_stimulus()
+    return (clock() + fine_ramp_marks() + start_marks() + chain_code_marks() + chain_stimulus()
             + [".options method=trap reltol=1e-3"])
 
 

@@ -7,11 +7,14 @@ CSA differential and common-mode loop gain in the reset and transfer phases
 
 * ------------------------------------------------------------------ harness
 * The differential loop is broken at the OTA gates, where 1 GH keeps the DC
-* path and 1 F injects. Only the pair's own gate capacitance leaves the summing
+* path and 1 uF injects. Only the pair's own gate capacitance leaves the summing
 * node. The CMFB loop closes inside csa_ota, so it is read at the sink drains
 * (xota.dp, xota.dn) by Blackman's rule, T = Z(CMFB held) / Z - 1. These nets
 * and xota.cmfb must keep their labels in the drawn OTA.
-* The inductors, the 1 F caps and BCM are measurement elements of the bench.
+* The inductors, the 1 uF caps and BCM are measurement elements of the bench.
+* With 1 F caps the eight copies in one matrix gave a ragged loop gain on the
+* extracted core (51.7 deg at ss_cold against 90 deg for one copy alone), so
+* the caps stay at 1 uF, still a short next to the gates above 1 Hz.
 .subckt harness AVDDS VSS PH1A PH1AB PH1 PH1B PH2 PH2B INJP INJN CMI HOLD PGP PGN VOCM cw=6.4u
 
 * DC supply, since .ac has no ramp
@@ -41,8 +44,8 @@ Rpmb  PMB VSS 1k
 * The pair is retyped at decc_sw's size. An instance of decc_sw leaves one
 * NAND node between two off switches, which lost the operating point at
 * ss_hot, and rshunt on every node spoils the gain-code-0 loop at ff_hot.
-XCD1  SUMP FAR cap_cmim w=9.185u l=9.185u
-XCD2  SUMN FAR cap_cmim w=9.185u l=9.185u
+XCD1  SUMP FAR cap_cmim w=9.16u l=9.16u
+XCD2  SUMN FAR cap_cmim w=9.16u l=9.16u
 Rfar  FAR VREF 1k
 Vref  VREF VSS 1.25
 
@@ -53,8 +56,8 @@ XCIN  OUTN PGN cap_cmim w={cw} l={cw}
 * loop break at the gates
 LBP   SUMP GP 1G
 LBN   SUMN GN 1G
-CBP   INJP GP 1
-CBN   INJN GN 1
+CBP   INJP GP 1u
+CBN   INJN GN 1u
 
 * DC path across Cf for the transfer phase, as left by the reset
 LFP   SUMP OUTN 1G
@@ -67,7 +70,7 @@ LCM   CMR xota.cmfb 1G
 * CM injection into the sink drains, and the hold used for Z0
 RIP   CMI xota.dp 1G
 RIN   CMI xota.dn 1G
-CH    xota.cmfb HOLD 1
+CH    xota.cmfb HOLD 1u
 .ends harness
 
 * ------------------------------------------------------------------ supplies and phases

@@ -101,8 +101,8 @@ def pwl_times(name):
 def test_code_marks_start_at_every_tick_2_edge():
     line, times = pwl_times("VCMK")
     assert "td=20.502u r=0" in line
-    assert times[1] == pytest.approx(0.2e-9)
-    assert times[-2] == pytest.approx(4e-9)
+    assert times[1] == pytest.approx(0.1e-9)
+    assert times[-2] == pytest.approx(10e-9)
     assert times[-1] == pytest.approx(8e-6)
     rising = [time for time, level in edges() if level == "1s"]
     assert any(time == pytest.approx(20.502e-6, abs=1e-12) for time in rising)

@@ -39,9 +39,9 @@ CSA. The leaves and their ports are listed in the table below.
 | leaf | file | ports |
 |---|---|---|
 | bias | `netlist/bias.sp` | AVDD VSS IBN_CSA IBN_PGA VOCM |
-| csa_ota | `netlist/csa_ota.sp` | AVDD VSS INP INN OUTP OUTN VOCM IBN PH1 PH1B PH2 PH2B |
-| csa_fb | `netlist/csa_fb.sp` | INP INN OUTP OUTN PMB PH1A PH1AB AVDD VSS |
-| decc_sw | `netlist/decc_sw.sp` | INP INN TAP VREF VREF1 SRCH SRCHB PH1D PH1DB PH2 PH2B AVDD VSS |
+| csa_ota | `netlist/csa_ota.sp`, drawn by `layout/csa_ota.py` | AVDD VSS INP INN OUTP OUTN VOCM IBN PH1 PH1B PH2 PH2B |
+| csa_fb | `netlist/csa_fb.sp`, drawn by `layout/csa_fb.py` | INP INN OUTP OUTN PMB PH1A PH1AB AVDD VSS |
+| decc_sw | `netlist/decc_sw.sp`, drawn by `layout/decc_sw.py` | INP INN TAP VREF VREF1 SRCH SRCHB PH1D PH1DB PH2 PH2B AVDD VSS |
 | decc_dac | `netlist/decc_dac.sp` (from `scripts/gen_decc_dac.py`) | VEXC VSS TAP VREF VREF1 D9..D0 DB9..DB0 AVDD |
 | pga_ota | `netlist/pga_ota.sp` | AVDD VSS INP INN OUTP OUTN VOCM IBN PH1 PH1B PH2 PH2B |
 | pga_sw | `netlist/pga_sw.sp` | VIP VIN SUMP SUMN OUTP OUTN VOCM PH1 PH1B PH2 PH2B G4..G0 GB4..GB0 AVDD VSS |
@@ -191,18 +191,93 @@ row is met at every crossing, the comparator decides every case (1, 5, 10 and
 The DECC's crossing is its DC bench (dnl), which `make crossings` runs with
 the others.
 
+### 2.5 Drawn core
+
+The CSA core is drawn in KLayout by one script a leaf (`layout/csa_ota.py`,
+`layout/csa_fb.py`, `layout/decc_sw.py`), which places the kit's device
+PCells (library SG13_dev) one at a time and draws the wiring as boxes, with
+a few shared helpers in `layout/kit.py`. `make layout` writes the GDS to
+`build/gds/`. Each leaf is signed off in its own configuration of kind
+analog (`signoff/csa_ota.toml`, `signoff/csa_fb.toml`,
+`signoff/decc_sw.toml`): DRC with the kit's KLayout deck, LVS by Magic and
+netgen against `netlist/*.sp`, extraction of the wiring capacitance, and one
+bench on the block alone at the four corners on the extracted netlist. The
+channel's configuration names the same GDS with `parasitics = "c"`, so
+every bench that holds one of these leaves simulates their extracted
+netlists. The string and tree (decc_dac), the PGA, the comparator, the bias
+cell and the level shifters stay schematic. The leaves are listed below.
+
+| leaf | area | extracted wiring | arrangement |
+|---|---|---|---|
+| csa_ota | 6,092 um^2 (about 61 x 100 um) | 271 fF | input pair as a cross-quad with dummies at both row ends, mirror pairs side by side about the cell's axis, paired nets on mirrored Metal4 trunks, VSS shields beside the input tracks |
+| csa_fb | 2,461 um^2 (55.7 x 44.2 um) | 56 fF | mirror-symmetric about its axis: the two 1 pF cancel capacitors in one row with their bottom plates (PMB) joined on the axis, the two Cf below them in the same orientation, reset switches outside |
+| decc_sw | 654 um^2 | 61 fF | the storage pair side by side in the same orientation, its FARP and FARN switch groups mirrored below it (TAP switches nearest the axis), gate steering between them |
+
+Each leaf's own rows are given below, from the leaf configurations of the CI
+run of section 5.2 (extracted, every corner). Their limits come from the
+design. The OTA's A0 must reach 10,120 (80.1 dB), because the CSA's
+linearity needs A0 times beta of at least 230 with beta = 1/44. The
+capacitor bands are the kit's MIM spread of +-10 % around the design values
+(125 fF and 128 fF). Wiring that does not follow the MIM corner is added to
+each capacitor, so these rows keep under 1 fF of margin at the MIM corners
+whatever the layout.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| csa_ota_a0 | >= 80.1 dB | 87.66 | 87.01 | 85.91 | 88.12 |
+| cf_p, cf_n | 112 to 138 fF | 124.90 | 137.02 | 137.08 | 112.78 |
+| cf_mismatch | <= 0.2 % | 0 | 0 | 0 | 0 |
+| storage_p, storage_n | 115 to 141 fF | 127.99 | 140.54 | 140.60 | 115.43 |
+| storage_match | <= 0.2 % | 4e-7 | 4e-7 | 4e-7 | 4e-7 |
+
+The mismatch rows hold the systematic mismatch that the drawing leaves,
+which the mirrored halves make negligible. The random mismatch of the kit's
+MIM model was run once at tt in 30 samples (`signoff sim signoff/csa_fb.toml
+cap --corner tt --samples 30`, and likewise `pair` of decc_sw). The Cf pair
+differs by 0.017 to 0.41 % and the storage pair by 0.002 to 0.44 %. Both are
+static, so the search trims the offset that they make, and the chain's six
+mismatch samples carry them.
+
+Drawing changed the schematics in three places, each listed below. The
+estimated wire loads of the three leaves were removed, since extraction now
+gives them.
+
+| leaf | change | reason |
+|---|---|---|
+| csa_fb | Cf drawn and simulated at 9.00 um instead of 9.08 um | its top plate and tabs add about 2 fF, so 9.08 um read 139.5 fF at ss_hot (design notes, entry 10.1) |
+| decc_sw | storage pair at 9.16 um instead of 9.185 um | 9.185 um read 141.4 fF at ss_hot (entry 10.1) |
+| csa_ota | tail XM0 in two 8 um fingers, PMOS sources XMP1 and XMP2 in three | every row of the cell keeps its 8 um height; A0 went from 87.92 to 87.66 dB at tt (entry 10.5) |
+
+The planted layout fault (`tests/faults/decc_sw_storage_open.patch`) leaves
+out the Via4 that joins the bottom plate of XCP to its FARP riser. The LVS
+check of `signoff/decc_sw.toml` fails on it, which its faults group checks
+in every run. The leaves are shown below, as written by `make layout-png`.
+
+![csa_ota](doc/layout_csa_ota.png)
+
+![csa_fb](doc/layout_csa_fb.png)
+
+![decc_sw](doc/layout_decc_sw.png)
+
 ## 3. Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
-The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list.
+together with ngspice, Icarus Verilog, KLayout's Python module, Magic,
+netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The last line that
+`signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
     make sim      # the whole channel at tt, printing its figures
     make check    # the tests and the whole sign-off, as CI runs them
+
+`make check` runs the tests, draws the three leaves, and runs `signoff run`
+on each configuration in `signoff/`: the leaves' own (`csa_ota.toml`,
+`csa_fb.toml`, `decc_sw.toml`) first, in seconds, and the channel's
+(`leycal.toml`) last. It fails if any of them fails. The KLayout scripts run
+under `$PYTHON_EXE` (by default `/opt/eda/bin/python3`, which has the
+klayout module).
 
 The design targets below run through `build/sim.toml`, a configuration
 written by the Makefile that includes `signoff/leycal.toml` and multiplies
@@ -211,6 +286,8 @@ a run by hand. They are listed in the table below.
 
 | target | what it runs |
 |---|---|
+| `make layout` | the GDS of the drawn leaves, in `build/gds/` |
+| `make layout-png` | their pictures in `doc/` |
 | `make bench BENCH=settle CORNER=ss_hot` | one bench at one corner, no mismatch samples |
 | `make trim-negative` | the whole channel at -20 fF of mismatch |
 | `make trim-beyond` | the whole channel at +150 fF, beyond the DECC's range |

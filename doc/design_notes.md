@@ -5,9 +5,9 @@ the fix that was made. Sections 1 to 3 come from the first cut, sections 4 and
 5 from the repairs that followed its review, section 6 from the run-time
 work that brought the whole channel into CI at every corner, section 7
 from the work on CI's wall time, section 8 from fitting the trim search
-with mismatch, the DNL bench and the tap bench into CI, and section 9 from
-the corner crossings and a check of the chain's clock. Figures are
-schematic, typical corner, unless stated.
+with mismatch, the DNL bench and the tap bench into CI, section 9 from
+the corner crossings and a check of the chain's clock, and section 10 from
+drawing the CSA core. Figures are schematic, typical corner, unless stated.
 
 ## 1. Blocks
 
@@ -706,6 +706,102 @@ output in mV, and the code).
 4. **The STB marks give trap gear's decisions.** With the STB edge marked
    every 0.5 ns from 3 to 13 ns after its clock edge (entry 8.5), the
    digital-clock chain on trap moves from 592 to 600 after period 7, as U3
-   and U5 do, so the chain on trap, the chain on gear and the analog-clock
-   chain on gear take the same codes at tt.
+   and U5 do, so that deck (V7), the chain on gear and the analog-clock
+   chain on gear take the same codes at tt. The chain in CI no longer
+   carries these marks, because V7 stopped mismatch sample 5 (entry 8.5),
+   and its trap run at tt goes to 584 after period 7.
+
+## 10. The drawn CSA core
+
+The leaves csa_ota, csa_fb and decc_sw are drawn by `layout/*.py` and each
+is signed off in its own configuration (`signoff/csa_ota.toml` and so on),
+where Magic extracts it with capacitance only. The channel's configuration
+then simulates the extracted leaves. The runs behind this section are
+listed below. W1 to W3 are the leaves' own sign-off runs, and W4 to W13 are
+`make bench` runs of the channel's benches on the extracted core from
+commit 7b4c359 on, which added the layout keys (one corner each, up to ten
+runs sharing the 8 cores). W7 to W9 and W13 carry the fixes of entries 3
+and 4.
+
+| run | bench | corner | setting | result |
+|---|---|---|---|---|
+| W1 | csa_ota.toml, whole | all four | | DRC clean, LVS matched, A0 85.9 to 88.1 dB |
+| W2 | csa_fb.toml, whole | all four | Cf drawn at 9.00 um | DRC clean, LVS matched, Cf 112.8 to 137.1 fF, halves equal |
+| W3 | decc_sw.toml, whole | all four | pair drawn at 9.16 um | DRC clean, LVS matched, 115.4 to 140.6 fF a half, fault caught |
+| W4 | chain | tt | as in CI | code 592, 0.0102 fF; period 6 in 2,006 iterations and 570 points; 45,017 iterations in all |
+| W5 | decc | tt | ramp marked every 50 ns | "timestep too small" at 4.531 us, node avdd |
+| W6 | linearity | tt | as W5 | "timestep too small" at 4.532 us, node avdd |
+| W7 | decc, linearity | tt | ramp also marked every 25 ns, stopped at 14 us | both through the ramp; 5,173 and 6,293 iterations |
+| W8 | decc | all four | as W7, to the end | step 0.2298 to 0.2695 fF, range 117.4 to 137.7 fF |
+| W9 | linearity | all four | as W7, to the end | 0.032 to 0.071 % FS |
+| W10 | settle | ss_hot, ss_cold | as committed | 1.267 and 1.216 us |
+| W11 | tap | ss_cold | as committed | 3.154 us |
+| W12 | csa_loop | ss_cold | 1 F injection | 51.7 deg at 0.63 MHz |
+| W13 | csa_loop | all four | 1 uF injection, extracted and `--schematic` | 85.9 to 87.0 deg, and 86.0 to 87.1 deg |
+| W14 | `.ci/run` at cbeeeb9 | whole | red: chain tt_sample_5 "timestep too small" at 4.584 us (node avdd); every other row met |
+| W15 | chain deck of W14's sample 5, to 8 us | tt, sample 5 | as W14, or 10 ns marks from 3.5 to 6.5 us, 5 ns from 4 to 5.5 us, or 12.5 ns over the whole ramp | stop at 4.584 us; the three others pass, 5,958, 5,632 and 6,470 iterations to 8 us |
+| W16 | chain deck of W14 at tt with -20 fF, to 8 us | tt | as W14, or 10 ns marks from 3.5 to 6.5 us | both pass (3,492 and 5,879 iterations) |
+| W17 | `.ci/run` at e21a7f8 | whole, stopped after the first wave | the ramp marked every 10 ns from 3 to 7 us: tt, ss_cold, ss_hot, samples 3 and 4 to the end; ff_hot and samples 1, 2 and 6 "timestep too small" 3 to 5.5 ns after a tick-2 code edge (99.504, 67.505, 115.506 and 27.505 us) |
+
+1. **The feedback and storage capacitors came out large.** Magic extracts
+   about 0.66 fF from each MIM's top plate to the Metal5 rim of its own
+   bottom plate, and the plate tabs add more, so Cf drawn at 9.08 um read
+   127.1 fF at tt and 139.5 fF at ss_hot, above the 138 fF bound of its row,
+   and a storage half drawn at 9.185 um read 141.4 fF at ss_hot against
+   141 fF. This part of the wiring does not follow the MIM corner. Cf is now
+   drawn at 9.00 um (124.9 fF at tt with its wiring) and the storage halves
+   at 9.16 um (128.0 fF at tt). Both bands are the kit's MIM spread of
+   +-10 % around the design value, so their margins are under 1 fF at the
+   MIM corners whatever the layout. The csa_loop bench retypes the pair at
+   the new size.
+2. **The CSA input pair's wiring was unequal.** In the first placement INP
+   carried about 1.7 fF more wiring than INN. In the cross-quad's second row
+   the FP, FN, INP and INN tracks now run in swapped order, and VSS shield
+   tracks run above and below the gate tracks. INP and INN now carry 15.24
+   and 14.89 fF, FP and FN 21.27 and 21.30 fF. The refresh nodes of the CMFB
+   (AP and AN) still differ, 13.8 against 11.6 fF, and carry only the common
+   mode.
+3. **The decc and linearity decks stopped in the supply ramp on the extracted
+   core** (W5, W6), at tt, where they had passed on the schematic. The stop
+   falls where the bias cell starts, as in the -20 fF chain (entry 8.11).
+   Both decks now carry the chain's second set of ramp marks, so their ramp
+   is marked every 25 ns (W7), and every corner runs to the end (W8, W9) at
+   the cost per microsecond of the CI run at 813a0c7 (decc 279 against 283
+   iterations a microsecond at tt).
+4. **The CSA loop bench read 51.7 deg at ss_cold on the extracted core**
+   (W12), in the transfer phase at gain code 31 with the PGA's summing node
+   held. Its loop gain was ragged above 20 kHz, with jumps of hundreds of
+   degrees, while one copy of the same harness alone gave 89.95 deg at
+   0.88 MHz. Eight harnesses with 1 F injection capacitors and 1 GH
+   inductors in one matrix lost the AC solution's accuracy. With 1 uF
+   injection and hold capacitors the eight copies give the lone copy's
+   figure (89.95 deg). The worst margin at each corner is then 85.9 to
+   87.0 deg on the extracted core and 86.0 to 87.1 deg on the schematic as
+   drawn (W13).
+5. **The OTA's rows were drawn in a narrower cell.** The tail XM0 is drawn
+   with two 8 um fingers and each PMOS source XMP1 and XMP2 with three, so
+   that their rows keep the 8 um height of the others. The schematic carries
+   the same fingers, and its A0 went from 87.92 to 87.66 dB at tt.
+6. **Lone Metal4 pads broke DRC** (M4.d, minimum area) where the OTA's
+   Metal3-to-Metal5 stacks reach its MIM plates. Each pad now carries a
+   Metal4 box of the minimum area.
+7. **Mismatch sample 5 of the chain stopped in the supply ramp on the
+   extracted core** (W14), at 4.584 us, where the bias cell starts, on trap
+   with the ramp marked every 25 ns. The first CI run with the drawn core was
+   red for this alone. The same deck passes with 10 ns marks over the start
+   (W15), and the -20 fF chain, which stopped there on the schematic (entry
+   8.11), passes both with and without them on the extracted core (W16), so
+   the stop comes and goes with small changes of the circuit. The chain,
+   decc and linearity decks now carry a third zero source (VRMP3) with a
+   time point every 10 ns from 3 to 7 us, which covers the bias start at
+   every corner. It costs about 2,400 iterations a run (W16), about one
+   search period.
+8. **The start marks moved the chain's stops to the code edges** (W17). With
+   only the ramp changed, four of the eight runs of the first wave stopped 3
+   to 5.5 ns after a tick-2 edge, past the end of the chain's 0.2 ns marks
+   (4 ns), where the same deck had passed before. Gear with those marks had
+   stopped two samples in the same place (entry 8.5). The chain's code edges
+   are now marked every 0.1 ns for 10 ns, as the decc bench's are. The run
+   that carries this change is the CI run recorded in the README; no other
+   run of it was made.
 
