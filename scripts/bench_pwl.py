@@ -272,8 +272,8 @@ def ramp_marks():
 CHAIN_PERIODS = 21
 CHAIN_SIGNAL_FF = {18: 1, 19: 0, 20: 1}     # period: signal from its tick 4
 CHAIN_GAIN_ZERO = 19                        # the gain pin falls to 0 at tick 2
-CHAIN_MARK = 0.1e-9
-CHAIN_MARK_SPAN = 10e-9
+CHAIN_MARK = 0.2e-9
+CHAIN_MARK_SPAN = 4e-9
 
 
 def fine_ramp_marks():
@@ -305,17 +305,36 @@ def start_marks():
 
 
 def chain_code_marks():
-    """Time points every 0.1 ns for 10 ns from the clock edge that starts tick 2 of every period.
+    """Time points every 0.2 ns for 4 ns from the clock edge that starts tick 2 of every period.
 
     The code lines switch there. Without the marks the whole channel with
-    mismatch stopped with "timestep too small" at a code change, and with
-    0.2 ns marks for 4 ns four runs of one CI run stopped 3 to 5.5 ns after
-    the edge (design notes, entry 10.8). The decc bench carries the same marks.
+    mismatch stopped with "timestep too small" at a code change.
     """
     span = round(CHAIN_MARK_SPAN / CHAIN_MARK)
     points = [f"{index * CHAIN_MARK * 1e9:.1f}n 0" for index in range(span + 1)] + [f"{PERIOD * 1e9:g}n 0"]
     first = at(0, 2) + (CLOCK_FIRST - 12e-6)
     return [wrap("CMK", "code_marks", points) + f" td={us(first)} r=0", "RCMK       code_marks 0 1k"]
+
+
+STROBE_MARK = 0.25e-9
+STROBE_RISE_SPAN = 8e-9
+STROBE_FALL_SPAN = 5e-9
+
+
+def chain_strobe_marks():
+    """Time points every 0.25 ns for 8 ns from the clock edge that raises STB (tick 30),
+    and for 5 ns from the one that lowers it (tick 31), in every period.
+
+    The comparator decides 2 to 4 ns after the first edge and resets about
+    1 ns after the second. On the drawn core the chain stopped with
+    "timestep too small" at these two edges, in ten runs of seven decks,
+    wherever they were left unmarked (design notes, entries 10.8 to 10.10).
+    """
+    rise_at, fall_at = (at(0, tick) + (CLOCK_FIRST - 12e-6) for tick in PHASES["stb"])
+    rise = [index * STROBE_MARK for index in range(round(STROBE_RISE_SPAN / STROBE_MARK) + 1)]
+    fall = [fall_at - rise_at + index * STROBE_MARK for index in range(round(STROBE_FALL_SPAN / STROBE_MARK) + 1)]
+    points = [f"{time * 1e9:.2f}n 0" for time in rise + fall] + [f"{PERIOD * 1e9:g}n 0"]
+    return [wrap("SMK", "strobe_marks", points) + f" td={us(rise_at)} r=0", "RSMK       strobe_marks 0 1k"]
 
 
 def chain_stimulus():
@@ -335,7 +354,8 @@ def chain_stimulus():
 
 
 def chain():
-    return (clock() + fine_ramp_marks() + start_marks() + chain_code_marks() + chain_stimulus()
+    return (clock() + fine_ramp_marks() + start_marks() + chain_code_marks() + chain_strobe_marks()
+            + chain_stimulus()
             + [".options method=trap reltol=1e-3"])
 
 

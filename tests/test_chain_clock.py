@@ -101,11 +101,26 @@ def pwl_times(name):
 def test_code_marks_start_at_every_tick_2_edge():
     line, times = pwl_times("VCMK")
     assert "td=20.502u r=0" in line
-    assert times[1] == pytest.approx(0.1e-9)
-    assert times[-2] == pytest.approx(10e-9)
+    assert times[1] == pytest.approx(0.2e-9)
+    assert times[-2] == pytest.approx(4e-9)
     assert times[-1] == pytest.approx(8e-6)
     rising = [time for time, level in edges() if level == "1s"]
     assert any(time == pytest.approx(20.502e-6, abs=1e-12) for time in rising)
+
+
+def test_strobe_marks_cover_both_stb_edges_of_every_period():
+    line, times = pwl_times("VSMK")
+    assert "td=27.502u r=0" in line
+    rising = [time for time, level in edges() if level == "1s"]
+    # the td is the clock edge that starts tick 30, where STB rises
+    assert any(time == pytest.approx(27.502e-6, abs=1e-12) for time in rising)
+    rise = [time for time in times if time < 100e-9]
+    fall = [time for time in times if 100e-9 < time < 1e-6]
+    assert rise[0] == 0 and rise[1] == pytest.approx(0.25e-9) and rise[-1] == pytest.approx(8e-9)
+    assert fall[0] == pytest.approx(250e-9) and fall[-1] == pytest.approx(255e-9)
+    assert all(b - a == pytest.approx(0.25e-9) for a, b in zip(rise, rise[1:]))
+    assert all(b - a == pytest.approx(0.25e-9) for a, b in zip(fall, fall[1:]))
+    assert times[-1] == pytest.approx(8e-6)
 
 
 def test_chain_ramp_is_marked_every_25ns():

@@ -10,12 +10,14 @@ that makes the CDS phases and runs the power-up trim search. Every analog
 device is an sg13_hv transistor or a kit passive at AVDD = 3.0 to 3.6 V over
 -40 to 85 C.
 
-Every block exists as a hand-written schematic with its bench. In the last
-whole CI run (section 5) the whole channel with its logic trimmed a 20 fF
-mismatch at the four corners and in six mismatch samples, and every locked
-row that has a bench was met on the schematic. Nothing is drawn yet and the
-model of errors and noise is not built, so the model's row, the drawn core,
-their faults and the figures not yet met stand in `signoff/pending`, each
+Every block exists as a hand-written schematic with its bench, and the CSA
+core (the CSA's OTA, its feedback network and the DECC's storage pair) is
+drawn in KLayout and simulated from its extracted layout in every bench
+that holds it (section 2.5). In the last whole CI run (section 5) the whole
+channel with its logic trimmed a 20 fF mismatch at the four corners and in
+six mismatch samples on the drawn core, and every locked row that has a
+bench was met. The model of errors and noise is not built, so the model's
+row, its fault and the figures not yet met stand in `signoff/pending`, each
 with its reason.
 
 ## 1. Block diagram

@@ -741,7 +741,13 @@ and 4.
 | W14 | `.ci/run` at cbeeeb9 | whole | red: chain tt_sample_5 "timestep too small" at 4.584 us (node avdd); every other row met |
 | W15 | chain deck of W14's sample 5, to 8 us | tt, sample 5 | as W14, or 10 ns marks from 3.5 to 6.5 us, 5 ns from 4 to 5.5 us, or 12.5 ns over the whole ramp | stop at 4.584 us; the three others pass, 5,958, 5,632 and 6,470 iterations to 8 us |
 | W16 | chain deck of W14 at tt with -20 fF, to 8 us | tt | as W14, or 10 ns marks from 3.5 to 6.5 us | both pass (3,492 and 5,879 iterations) |
-| W17 | `.ci/run` at e21a7f8 | whole, stopped after the first wave | the ramp marked every 10 ns from 3 to 7 us: tt, ss_cold, ss_hot, samples 3 and 4 to the end; ff_hot and samples 1, 2 and 6 "timestep too small" 3 to 5.5 ns after a tick-2 code edge (99.504, 67.505, 115.506 and 27.505 us) |
+| W17 | `.ci/run` at e21a7f8 | whole, stopped after the first wave | the ramp marked every 10 ns from 3 to 7 us: tt, ss_cold, ss_hot, samples 3 and 4 to the end; ff_hot and samples 1, 2 and 6 "timestep too small" at 99.504, 67.505, 115.506 and 27.505 us, 2 to 4 ns after the clock edge that raises STB (tick 30; entry 8) |
+| W18 | `.ci/run` at 8549bd9 | whole | code edges marked every 0.1 ns for 10 ns | nine chain runs to the end (residual_steps up to 0.807); sample 5 "timestep too small" at 179.753 us, 1 ns after the clock edge that lowers STB (tick 31) at the end of period 19 |
+| W19 | chain, `signoff sim`, ten runs | all four and six samples | as W18, and the STB fall marked every 0.1 ns for 10 ns; twelve runs on the 8 cores | period 6 at tt in 3,125 iterations and 1,015 points; ss_hot "timestep too small" at 91.5054 us, 3.4 ns after an STB rise ("cause unrecorded"); stopped by hand at about 100 us |
+| W20 | chain, `signoff sim`, ten runs | all four and six samples | W17's deck with itl4 = 50 | sample 6 "timestep too small" at 27.505 us, as in W17; stopped by hand |
+| W21 | W20's sample 6 deck by hand, to 29 us | tt, sample 6 | the same file three times; W17's deck; the same deck with other saved vectors and a stop at 29 us; and with xmu = 0.45, 0.4, gear or the STB edges marked | the same file stops at 27.505 us in all three runs, with the same counts; every other deck passes 27.5 us |
+| W22 | chain, `signoff sim`, ten runs | all four and six samples | W17's deck with xmu = 0.4 | six runs to the end; ff_hot and samples 1, 2 and 4 "timestep too small" ("cause unrecorded", a step of 1.25e-19 s) at 67.504, 51.505, 147.504 and 75.505 us, each 2 to 3.5 ns after an STB rise; period 6 at tt in 2,004 iterations |
+| W23 | chain, `signoff sim`, ten runs | all four and six samples | W17's deck with both STB edges marked every 0.25 ns, for 8 ns from the rise and 5 ns from the fall | all ten to the end: codes 592 (tt), 586, 586, 599 and 586 to 594 in the samples; residual_steps up to 0.744 (sample 3); period 6 at tt in 2,449 iterations and 767 points, 2,423 to 2,497 elsewhere; 57,495 to 58,472 iterations a run |
 
 1. **The feedback and storage capacitors came out large.** Magic extracts
    about 0.66 fF from each MIM's top plate to the Metal5 rim of its own
@@ -796,12 +802,43 @@ and 4.
    time point every 10 ns from 3 to 7 us, which covers the bias start at
    every corner. It costs about 2,400 iterations a run (W16), about one
    search period.
-8. **The start marks moved the chain's stops to the code edges** (W17). With
-   only the ramp changed, four of the eight runs of the first wave stopped 3
-   to 5.5 ns after a tick-2 edge, past the end of the chain's 0.2 ns marks
-   (4 ns), where the same deck had passed before. Gear with those marks had
-   stopped two samples in the same place (entry 8.5). The chain's code edges
-   are now marked every 0.1 ns for 10 ns, as the decc bench's are. The run
-   that carries this change is the CI run recorded in the README; no other
-   run of it was made.
+8. **The start marks moved the chain's stops to the strobe edges** (W17).
+   With only the ramp changed, four of the eight runs of the first wave
+   stopped 2 to 4 ns after the clock edge that raises STB (tick 30), where
+   the same deck had passed before. They were first read as code edges,
+   and the chain's code edges were marked every 0.1 ns for 10 ns (W18),
+   which moved the stops without reaching them. Gear had stopped two
+   samples at the same edge on the schematic (entry 8.5, run V6, at 83.505
+   and 91.505 us, also tick 30). The code marks are back to every 0.2 ns
+   for 4 ns, which ran every corner and sample through every code edge on
+   the schematic (V1) and on the drawn core (W14).
+9. **Every stop on the drawn core after W14 fell at a strobe edge, and it
+   was not trap's ringing.** W18 stopped sample 5 at an STB fall, W19 (the
+   fall marked) stopped ss_hot at an STB rise, W20 (itl4 = 50) stopped
+   sample 6 where W17 had, and W22 stopped four runs at STB rises. W21
+   reran W20's sample 6 deck: the same file stops at 27.505 us every time,
+   with the same counts, so a run is repeatable, but the same deck with
+   other saved vectors and a later stop passes, so whether a run stops at
+   an edge turns on changes that do not touch the circuit. In the passing
+   copy the nodes that the strobe edge moves (the logic pin lg_stb, the
+   level shifter's output STB, the comparator's OL and its output lg_cmp)
+   swing by 5 to 20 mV from one point to the next for tens of points after
+   the edge, at steps of 0.1 to 2 ns on nodes whose own time constants are
+   picoseconds: trap's ringing. With xmu = 0.4 (ngspice's weight of trap's
+   two points, 0.5 being the plain rule) that swing is gone within about
+   eight points, and W20's stopping deck passes with xmu = 0.45, but the
+   whole chain with xmu = 0.4 stopped four of ten runs at STB rises (W22).
+   Each stop ends with Newton failing at the smallest step ngspice allows
+   (1e-18 s, then 1.25e-19 s) and names no node, so the solution it starts
+   from is already lost by then; the comparator decides 1 to 2 ns after
+   its STB input rises and resets about 1 ns after it falls, inside one
+   step of the unmarked deck.
+10. **Both strobe edges are now marked.** The chain carries a fourth zero
+   source (VSMK) with a time point every 0.25 ns for 8 ns from the clock
+   edge that raises STB and for 5 ns from the one that lowers it, in every
+   period, on plain trap at reltol 1e-3, with the code edges marked every
+   0.2 ns for 4 ns as before W18. All ten runs of W23 ran to the end. The
+   54 marks cost about 445 iterations a period (2,449 against 2,004 in
+   W22 at tt), so a whole chain takes about 58,000 iterations against
+   45,000 before.
 
