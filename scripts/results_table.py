@@ -9,7 +9,10 @@ from an extracted netlist is followed by the schematic's figure in brackets,
 and the worst change between them is given per row.
 
     python3 scripts/results_table.py build/signoff/leycal/spec/values.csv \
-        [--schematic build/signoff/leycal_schematic/spec/values.csv]
+        [--schematic build/signoff/leycal_schematic/spec/values.csv | --schematic-at COMMIT]
+
+--schematic-at reads the schematic's figures from the tables of section 2.1
+of the README as it stood at COMMIT (git show), as rounded there.
 
 The limits are read from the channel's limits and configuration files. A
 row that the run lacks at a corner that its limits name is printed as
@@ -18,12 +21,19 @@ row that the run lacks at a corner that its limits name is printed as
 
 import argparse
 import csv
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 FILES = ["signoff/leycal.limits.toml", "signoff/leycal.toml"]
+CONFIG = "signoff/leycal.toml"
+
+# The drawn leaves, and the parents that hold them. signoff labels a figure
+# "schematic" when any part of its netlist is, so which figures hold the
+# extracted core is read from the benches' decks.
+DRAWN = {"csa_ota", "csa_fb", "decc_sw", "csa", "leycal_afe"}
 
 
 def rows():
@@ -32,6 +42,39 @@ def rows():
     for name in FILES:
         found += tomllib.loads(Path(name).read_text()).get("spec", [])
     return found
+
+
+def instances(deck, seen=None):
+    """Subcircuit names instantiated in a deck and the files it includes (X lines, continuations joined)."""
+    seen = set() if seen is None else seen
+    seen.add(deck)
+    text = Path(deck).read_text().replace("\n+", " ")
+    names = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".include" and Path(words[1]).is_file() and words[1] not in seen:
+            names |= instances(words[1], seen)
+        if line[:1] in "Xx":
+            words = [word for word in line.split() if "=" not in word]
+            if len(words) > 1:
+                names.add(words[-1].lower())
+    return names
+
+
+def drawn_benches():
+    """Benches whose deck instantiates a drawn leaf or a parent of one."""
+    benches = tomllib.loads(Path(CONFIG).read_text()).get("bench", [])
+    return {bench["name"] for bench in benches if "deck" in bench and instances(bench["deck"]) & DRAWN}
+
+
+def pending_rows():
+    """Rows that signoff/pending holds as leycal:spec:ROW."""
+    rows = set()
+    for line in Path("signoff/pending").read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        if key.startswith("leycal:spec:"):
+            rows.add(key.split(":")[2])
+    return rows
 
 
 def read(path):
@@ -45,6 +88,37 @@ def read(path):
                 sys.exit(f"{path}: row {record.get('row')} at {record.get('where')}: "
                          f"value {record.get('value')!r} is no number")
             values.setdefault(record["row"], {})[record["where"]] = (value, record["netlist"])
+    return values
+
+
+def read_readme(commit):
+    """values[row][where] = (value, "schematic") from the README's section 2.1 at a commit."""
+    text = subprocess.run(["git", "show", f"{commit}:README.md"], capture_output=True, text=True, check=True).stdout
+    section = text[text.index("### 2.1 Rows"):text.index("### 2.2")]
+    values, header = {}, None
+    for line in section.splitlines():
+        if line.startswith("|-"):
+            continue
+        if not line.startswith("| "):
+            header = None
+            continue
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells[0] == "row":
+            header = cells
+            continue
+        if header is None or set(cells[0]) <= set("-"):
+            continue
+        names = [name.replace("(project row)", "").strip() for name in cells[0].split(",")]
+        for column, text in zip(header[3:], cells[3:]):
+            where = column if not column.isdigit() else f"tt sample {column}"
+            try:
+                value = float(text)
+            except ValueError:
+                continue
+            for name in names:
+                values.setdefault(name, {})[where] = (value, "schematic")
+    if not values:
+        sys.exit(f"README at {commit}: no table of rows in section 2.1")
     return values
 
 
@@ -78,12 +152,12 @@ def number(value):
     return f"{value:.2g}"
 
 
-def cell(row, where, run, schematic):
+def cell(row, where, run, schematic, drawn=False):
     if where not in run.get(row, {}):
-        return None, "missing"
+        return None, "pending" if row in pending_rows() else "missing"
     value, netlist = run[row][where]
     text = number(value)
-    if netlist == "extracted" and schematic is not None:
+    if (drawn or netlist == "extracted") and schematic is not None:
         if where in schematic.get(row, {}):
             text += f" ({number(schematic[row][where][0])})"
         else:
@@ -91,12 +165,20 @@ def cell(row, where, run, schematic):
     return value, text
 
 
-def source(row, run):
+def source(row, run, drawn=False):
     kinds = sorted({netlist for value, netlist in run.get(row, {}).values()})
-    return ", ".join(kinds) if kinds else "missing"
+    if not kinds:
+        return "pending" if row in pending_rows() else "missing"
+    if drawn and kinds == ["schematic"]:
+        return "drawn core extracted, rest schematic"
+    if kinds == ["configured"]:
+        # command benches: the logic bench runs the RTL, the flow the routed logic
+        return {"logic": "RTL", "flow": "routed logic"}.get(row.split("_")[0], "configured")
+    return ", ".join(kinds)
 
 
 def tables(run, schematic):
+    drawn = drawn_benches()
     lines = ["| row | figure | limit | " + " | ".join(CORNERS) + " | margin | source |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     sampled = []
@@ -112,19 +194,19 @@ def tables(run, schematic):
             if where not in corners:
                 cells.append("")
                 continue
-            value, text = cell(spec["name"], where, run, schematic)
+            value, text = cell(spec["name"], where, run, schematic, spec["figure"].split(".")[0] in drawn)
             cells.append(text)
             if value is not None:
                 values.append(value)
         lines.append(f"| {spec['name']} | {spec['figure']} | {limit(spec)} | " + " | ".join(cells)
-                     + f" | {margin(spec, values)} | {source(spec['name'], run)} |")
+                     + f" | {margin(spec, values)} | {source(spec['name'], run, spec['figure'].split('.')[0] in drawn)} |")
     count = max((spec["samples"] for spec in sampled), default=0)
     lines += ["", "| row | figure | limit | " + " | ".join(str(k) for k in range(1, count + 1)) + " | margin |",
               "|---|---|---|" + "---|" * count + "---|"]
     for spec in sampled:
         values, cells = [], []
         for k in range(1, spec["samples"] + 1):
-            value, text = cell(spec["name"], f"tt_sample_{k}", run, schematic)
+            value, text = cell(spec["name"], f"tt sample {k}", run, schematic, spec["figure"].split(".")[0] in drawn)
             cells.append(text)
             if value is not None:
                 values.append(value)
@@ -137,9 +219,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--schematic", help="spec/values.csv of a run with --schematic")
+    parser.add_argument("--schematic-at", help="a commit whose README gives the schematic's figures")
     args = parser.parse_args()
     run = read(args.values)
     schematic = read(args.schematic) if args.schematic else None
+    if args.schematic_at:
+        schematic = read_readme(args.schematic_at)
     print("\n".join(tables(run, schematic)))
     return 0
 

@@ -60,44 +60,59 @@ in Icarus through d_cosim (`tb/leycal_ctrl_cosim.sv`).
 
 ### 2.1 Rows
 
-Every figure below comes from the schematic (no layout exists yet, and the
-model is not built). The table is taken from a whole sign-off run of this
-design, `.ci/run` on a clean clone of main at commit 813a0c7 (`signoff run
-signoff/leycal.toml`, its `spec/values.csv`), at the corners tt, ss_cold
-(3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The run ended
-SIGNOFF OPEN with 23 of 24 rows met, the model's row being the one missing. The margin is the worst corner's distance from the limit, as a
-share of the limit. The logic and flow rows have no corner.
+The table is taken from a whole sign-off run of this design, `.ci/run` on a
+clean clone of main at commit 5b75261 (`signoff run signoff/leycal.toml`,
+its `spec/values.csv`), at the corners tt, ss_cold (3.0 V, -40 C), ss_hot
+(3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and written by
+`scripts/results_table.py` with `--schematic-at 777e8c4`. The run ended
+SIGNOFF OPEN with 23 of 24 rows met, the model's row being the one missing. The
+benches that hold the CSA core (chain, decc, linearity, settle, noise,
+csa_loop and tap) simulate csa_ota, csa_fb and decc_sw from their extracted
+layouts and the rest of the channel from its schematics; signoff's own row
+lines call these figures "met on the schematic", because part of each
+netlist is schematic, and the source column says which. In brackets after
+each such figure is the same row's figure on the schematic core, from the
+CI run at 813a0c7 as section 2.1 gave it at 777e8c4: that core carried
+estimated wire loads, Cf at 9.08 um and the storage pair at 9.185 um
+(section 2.5), and its chain had no start or strobe marks. DNL comes from
+the schematic string by its DC bench. The margin is the worst corner's
+distance from the limit, as a share of the limit. The logic and flow rows
+have no corner.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | margin | source |
 |---|---|---|---|---|---|---|---|---|
-| function_tt, function | chain.residual_ff | <= 0.5 fF | 0.0046 | 0.044 | 0.037 | 0.016 | 91 % | schematic |
-| current | chain.i_analog_ua | <= 360 uA (tt only) | 164.3 |  |  |  | 54 % | schematic |
-| decc_step | decc.step_ff | 0.2 to 0.5 fF | 0.250 | 0.270 | 0.270 | 0.230 | 15 % | schematic |
-| decc_range | decc.range_ff | >= 100 fF | 127.8 | 137.9 | 137.9 | 117.4 | 17 % | schematic |
-| decc_dnl | dnl.dnl_lsb | <= 0.5 LSB | 3.2e-06 | 3.3e-06 | 1.8e-05 | 2.9e-05 | 100 % | schematic (DC) |
-| nonlinearity | linearity.nl_pct_fs | <= 0.2 % FS | 0.043 | 0.031 | 0.065 | 0.054 | 67 % | schematic |
-| csa_settling | settle.t_us | <= 4 us | 0.931 | 1.17 | 1.22 | 0.696 | 70 % | schematic |
-| noise | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.287 | 0.257 | 0.319 | 0.311 | 36 % | schematic, estimate from .noise |
-| csa_phase_margin | csa_loop.pm_deg | >= 60 deg | 86.8 | 86.9 | 85.8 | 86.8 | 43 % | schematic |
-| csa_cm_phase_margin | csa_loop.cm_pm_deg | >= 45 deg | 79.5 | 80.0 | 80.1 | 78.9 | 75 % | schematic |
-| pga_phase_margin | pga_loop.pm_deg | >= 60 deg | 77.2 | 78.6 | 77.0 | 75.6 | 26 % | schematic |
+| function_tt | chain.residual_ff | <= 0.5 fF | 0.0102 (0.0046) |  |  |  | 98 % | drawn core extracted, rest schematic |
+| function | chain.residual_ff | <= 0.5 fF | 0.0102 (0.0046) | 0.0667 (0.044) | 0.0592 (0.037) | 0.004 (0.016) | 87 % | drawn core extracted, rest schematic |
+| current | chain.i_analog_ua | <= 360 uA | 164.8 (164.3) |  |  |  | 54 % | drawn core extracted, rest schematic |
+| decc_step | decc.step_ff | 0.2 to 0.5 fF | 0.25 (0.25) | 0.269 (0.27) | 0.269 (0.27) | 0.23 (0.23) | 15 % | drawn core extracted, rest schematic |
+| decc_range | decc.range_ff | >= 100 fF | 127.7 (127.8) | 137.7 (137.9) | 137.7 (137.9) | 117.4 (117.4) | 17 % | drawn core extracted, rest schematic |
+| decc_dnl | dnl.dnl_lsb | <= 0.5 LSB | 3.2e-06 | 3.3e-06 | 1.8e-05 | 2.9e-05 | 100 % | schematic |
+| nonlinearity | linearity.nl_pct_fs | <= 0.2 % | 0.0426 (0.043) | 0.0317 (0.031) | 0.0709 (0.065) | 0.0547 (0.054) | 65 % | drawn core extracted, rest schematic |
+| csa_settling | settle.t_us | <= 4 us | 0.995 (0.931) | 1.22 (1.17) | 1.27 (1.22) | 0.772 (0.696) | 68 % | drawn core extracted, rest schematic |
+| noise | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.287 (0.287) | 0.257 (0.257) | 0.319 (0.319) | 0.311 (0.311) | 36 % | drawn core extracted, rest schematic |
+| csa_phase_margin | csa_loop.pm_deg | >= 60 deg | 86.9 (86.8) | 87 (86.9) | 85.9 (85.8) | 86.9 (86.8) | 43 % | drawn core extracted, rest schematic |
+| csa_cm_phase_margin | csa_loop.cm_pm_deg | >= 45 deg | 81 (79.5) | 81.3 (80) | 81.3 (80.1) | 80.5 (78.9) | 79 % | drawn core extracted, rest schematic |
+| pga_phase_margin | pga_loop.pm_deg | >= 60 deg | 77.2 | 78.6 | 77 | 75.6 | 26 % | schematic |
 | pga_cm_phase_margin | pga_loop.cm_pm_deg | >= 45 deg | 74.1 | 73.4 | 73.7 | 74.9 | 63 % | schematic |
 | bias_startup | bias.start_us | <= 20 us | 0 | 0 | 0 | 0 | 100 % | schematic |
-| decc_tap_settling (project row) | tap.t_us | <= 3.2 us | 1.28 | 3.16 | 1.65 | 0.967 | 1 % | schematic |
-| logic_bench | logic.failures | 0 | 0 |  |  |  |  | RTL |
-| logic_reset | logic.unknown_outputs | 0 | 0 |  |  |  |  | RTL |
-| flow_setup | flow.setup_slack_ns, worst of slow and fast | >= 0 ns | 229.4 |  |  |  |  | routed logic |
-| flow_hold | flow.hold_slack_ns, worst of slow and fast | >= 0 ns | 0.192 |  |  |  |  | routed logic |
-| flow_route | flow.route_violations | 0 | 0 |  |  |  |  | routed logic |
-| flow_drc | flow.drc_errors | 0 | 0 |  |  |  |  | routed logic |
+| model_agreement | model.slope_err_pct | <= 3 % | pending | pending | pending | pending |  | pending |
+| logic_bench | logic.failures | <= 0  | 0 |  |  |  |  | RTL |
+| logic_reset | logic.unknown_outputs | <= 0  | 0 |  |  |  |  | RTL |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 229.4 |  |  |  |  | routed logic |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.192 |  |  |  |  | routed logic |
+| flow_route | flow.route_violations | <= 0  | 0 |  |  |  |  | routed logic |
+| flow_drc | flow.drc_errors | <= 0  | 0 |  |  |  |  | routed logic |
+| decc_tap_settling | tap.t_us | <= 3.2 us | 1.28 (1.28) | 3.15 (3.16) | 1.64 (1.65) | 0.962 (0.967) | 1 % | drawn core extracted, rest schematic |
 
 The rows with samples were met in each of the six mismatch samples at tt, as
-listed below.
+listed below. On the extracted netlists the devices are numbered otherwise,
+so a seed draws other mismatch than on the schematic, and a sample's figure
+is not the same sample's schematic figure in brackets.
 
 | row | figure | limit | 1 | 2 | 3 | 4 | 5 | 6 | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| trim_residual | chain.residual_steps | <= 1 step | 0.150 | 0.270 | 0.815 | 0.181 | 0.388 | 0.434 | 18 % |
-| decc_dnl_mismatch | dnl.dnl_lsb | <= 0.5 LSB | 0.029 | 0.030 | 0.032 | 0.034 | 0.027 | 0.030 | 93 % |
+| trim_residual | chain.residual_steps | <= 1 steps | 0.164 (0.15) | 0.482 (0.27) | 0.744 (0.815) | 0.437 (0.181) | 0.0502 (0.388) | 0.36 (0.434) | 26 % |
+| decc_dnl_mismatch | dnl.dnl_lsb | <= 0.5 LSB | 0.0294 | 0.0296 | 0.0324 | 0.0342 | 0.027 | 0.0301 | 93 % |
 
 Five rows keep less than the 30 % margin aimed for. The DECC step and range
 follow the MIM corner (the storage pair is 10 % larger at ss_cold and ss_hot
@@ -105,8 +120,11 @@ and 10 % smaller at ff_hot), and the pair stays 2 x 128 fF so that the step
 stays 0.25 fF (design review, C6). The trim residual of the worst sample is
 set by its gain-0 read, which carries the PGA's own offset (design notes,
 entry 8.6). The PGA's phase margin is least at ff_hot. The tap settles from
-code 0 into 513 in 3.16 us at ss_cold against 3.2 us (design notes, entry
-8.8).
+code 0 into 513 in 3.15 us at ss_cold against 3.2 us (design notes, entry
+8.8). The drawn core moved no row by more than its schematic spread: the
+settling time rose by 0.05 to 0.08 us with the extracted wiring, the CSA's
+common-mode margin rose by 1.2 to 1.6 deg, and the DECC step and range
+follow the storage pair, now drawn at 9.16 um instead of 9.185 um.
 
 ### 2.2 Definitions
 
@@ -117,7 +135,7 @@ each over its own 1 fF step, divided by the DECC step that the search's own
 reads give (two reads one code apart, both with the half-step shift). The
 decc figures are read from every string node mapped to its code through the
 tree as the channel wires it, scaled by the charge measured at codes 0, 511,
-512, 513 and 1023. Their fit residual is 0.095 step at tt, and no code is
+512, 513 and 1023. Their fit residual is 0.091 step at tt, and no code is
 misrouted. The DNL rows come from one DC operating point of decc_dac as the
 channel wires it, every string node mapped through the traced tree (1,024
 codes). The settling time is the later of two cases, gain 8 with 10 fF and
@@ -148,7 +166,7 @@ The project's own benches gave the figures below at tt (schematic), each from
 | ls_up | 10-90 % edge of D0, ss_cold, latch with its power-up state | 7.8 ns |
 | logic | noisy_over_one_step_pct (2,000 seeded searches, 0.3 step rms noise, 0.125 step offset) | 0.30 % |
 | noise | gain_mv_per_ff at gain code 31 (known dC) | 159.0 mV/fF |
-| chain | gain_g0_mv_per_ff, the 1 fF step at gain code 0 (CI run above) | 19.94 mV/fF |
+| chain | gain_g0_mv_per_ff, the 1 fF step at gain code 0 (CI run above, drawn core) | 20.00 mV/fF |
 
 ### 2.4 Corner crossings
 
@@ -191,7 +209,9 @@ row is met at every crossing, the comparator decides every case (1, 5, 10 and
 | decc_dnl | dnl.dnl_lsb | <= 0.5 LSB | 0.00002 | 0.000003 | 0.000003 | 0.00003 |
 
 The DECC's crossing is its DC bench (dnl), which `make crossings` runs with
-the others.
+the others. These crossings were run on the schematic core, before it was drawn;
+the csa_loop and noise benches now hold the extracted core and were not
+rerun at the crossings.
 
 ### 2.5 Drawn core
 
@@ -230,7 +250,7 @@ whatever the layout.
 | cf_p, cf_n | 112 to 138 fF | 124.90 | 137.02 | 137.08 | 112.78 |
 | cf_mismatch | <= 0.2 % | 0 | 0 | 0 | 0 |
 | storage_p, storage_n | 115 to 141 fF | 127.99 | 140.54 | 140.60 | 115.43 |
-| storage_match | <= 0.2 % | 4e-7 | 4e-7 | 4e-7 | 4e-7 |
+| storage_match | <= 0.2 % | 8e-8 | 9e-8 | 2.4e-7 | 4.1e-7 |
 
 The mismatch rows hold the systematic mismatch that the drawing leaves,
 which the mirrored halves make negligible. The random mismatch of the kit's
@@ -249,6 +269,14 @@ gives them.
 | csa_fb | Cf drawn and simulated at 9.00 um instead of 9.08 um | its top plate and tabs add about 2 fF, so 9.08 um read 139.5 fF at ss_hot (design notes, entry 10.1) |
 | decc_sw | storage pair at 9.16 um instead of 9.185 um | 9.185 um read 141.4 fF at ss_hot (entry 10.1) |
 | csa_ota | tail XM0 in two 8 um fingers, PMOS sources XMP1 and XMP2 in three | every row of the cell keeps its 8 um height; A0 went from 87.92 to 87.66 dB at tt (entry 10.5) |
+
+On the drawn core the whole channel first stopped with "timestep too
+small" in one or more of its ten chain runs in every CI run, at the supply
+ramp's bias start and at the edges where STB rises or falls, wherever those
+were left unmarked. The chain now marks the bias start and both STB edges
+(section 5.1), and all ten runs reach the end. The figures of section 2.1
+that hold the core are its extracted figures, with the schematic's in
+brackets.
 
 The planted layout fault (`tests/faults/decc_sw_storage_open.patch`) leaves
 out the Via4 that joins the bottom plate of XCP to its FARP riser. The LVS
@@ -345,27 +373,37 @@ share of results more than one step off (0.30 %) is a recorded figure.
 
 The whole channel is budgeted in time points and Newton iterations, because
 seconds vary with the machine and its load. It runs on trap at reltol 1e-3,
-with the supply ramp marked every 25 ns and every code edge marked every
-0.2 ns for 4 ns (design notes, section 8). The counts below come from the
-chain bench's own counters (`chain.ramp_*`, `chain.hold_*`, `chain.period_*`,
-`chain.total_*`) in the CI run of section 2, where eight chain runs shared
-the 8 cores for their first 25 to 27 min (one thread a run).
+with the supply ramp marked every 25 ns and every 10 ns from 3 to 7 us
+(where the bias cell starts), every code edge marked every 0.2 ns for 4 ns,
+and both STB edges marked every 0.25 ns, for 8 ns from the rise and 5 ns
+from the fall (design notes, sections 8 and 10). The counts below come from
+the chain runs' own counters in the CI run of section 2 (`run.log` of each
+run, the counts at 12, 20, 68, 76 and 188 us), where eight chain runs shared
+the 8 cores for their first 38 min (one thread a run).
 
 | part of the chain | span | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| supply ramp, VEXC after AVDD | 0 to 12 us | 4,950 iterations, 2,140 points, 169 s | 5,173 iterations, 2,167 points, 161 s | 4,955 iterations, 182 s | 4,829 iterations, 168 s |
-| reset hold | 12 to 20 us | 364 iterations, 175 points, 13 s | 371 iterations, 176 points, 11 s | 364 iterations | 356 iterations |
-| search period 6 | 8 us | 2,013 iterations, 570 points, 57 s | 2,054 iterations, 573 points, 60 s | 2,049 iterations, 560 points, 59 s | 2,050 iterations, 570 points, 63 s |
-| whole chain | 188 us | 45,211 iterations, 13,708 points, 1,601 s | 45,788 iterations, 13,863 points, 1,566 s | 45,329 iterations, 1,546 s | 46,020 iterations, 1,585 s |
+| supply ramp, VEXC after AVDD | 0 to 12 us | 8,235 iterations, 3,753 points, 297 s | 8,540 iterations, 3,753 points, 305 s | 8,178 iterations, 3,758 points, 294 s | 7,970 iterations, 3,749 points, 290 s |
+| reset hold | 12 to 20 us | 359 iterations, 174 points, 11 s | 369 iterations, 176 points, 13 s | 365 iterations, 171 points, 11 s | 355 iterations, 170 points, 11 s |
+| search period 6 | 8 us | 2,449 iterations, 767 points, 93 s | 2,486 iterations, 764 points, 90 s | 2,423 iterations, 756 points, 86 s | 2,456 iterations, 765 points, 98 s |
+| whole chain | 188 us | 57,495 iterations, 19,403 points, 2,055 s | 58,472 iterations, 19,492 points, 2,068 s | 58,000 iterations, 19,577 points, 2,061 s | 57,560 iterations, 19,490 points, 2,080 s |
 
-A search period therefore costs about 2,000 iterations and 570 points at
-tt, 57 s in CI, against 2,586 iterations, 96 s in S20 and 157 s in the
-CI run at 8359ac6 on gear. The same chain at tt, run by hand with one other
-chain run on the 8-core machine, took 66 s a period (33 ms an iteration),
-against the aim of 40 s on one quiet thread, which stays in `signoff/pending` after three recorded
-attempts (design notes, entry 8.4). Where a period's points come from was
-measured in period 6 at tt, and is listed below (design notes, runs V1 and
-V4).
+The drawn core itself does not raise the cost of a period. With the marks
+of the CI run at 813a0c7 (no strobe marks), period 6 at tt took 2,006
+iterations and 570 points on the extracted core (design notes, run W4)
+against 2,013 and 570 on the schematic in that CI run, 0.3 % fewer; with
+xmu = 0.4 it took 2,004 (run W22). The strobe marks, which the drawn core
+needed (design notes, entries 10.8 to 10.10), add about 445 iterations and
+200 points a period (2,449 against 2,004), and the start marks about 3,300
+iterations to the ramp (8,235 against 4,950 at 813a0c7). No schematic run of the chain
+with the strobe marks was made. A search period thus costs 2,449 iterations
+and 93 s at tt in CI (38 ms an iteration with eight runs on the machine),
+against the aim of 40 s on one quiet thread, which stays in
+`signoff/pending` after three recorded attempts (design notes, entry 8.4).
+Where a period's points came from was measured in period 6 at tt on the
+schematic core before the strobe marks, and is listed below (design notes,
+runs V1 and V4); the strobe marks now add about 200 points to ticks 30 and
+31.
 
 | ticks | what happens | points (V1) | iterations (V4) |
 |---|---|---|---|
@@ -382,69 +420,87 @@ edges set the period.
 
 ### 5.2 Ledger of the CI run
 
-The CI run of section 2 took 3,275 s (55 min) for its test command on
-8 cores. Two chain runs by hand (section 5.4) ran beside it at the lowest
-priority (nice 19). Its DECC-carrying runs are listed below in the order they
-started, with their start and end in minutes from the first ngspice run, as
-written by `scripts/ledger.py` from the run's folders. The chain runs are
-23.5 CDS periods each (20 us of ramp and reset hold, then 21 periods), decc
-10.4, settle and linearity 9.5. The tap bench carries the DECC for 6 us from
-an operating point, and the dnl bench for one operating point. The analysis
-minutes are ngspice's own total analysis time.
+The CI run of section 2 (commit 5b75261, on the drawn core) took 3,930 s
+(66 min) for its test command on 8 cores, with nothing else running on the
+machine. Its ngspice runs are listed below in the order they started, with
+their start and end in minutes from the first ngspice run, as written by
+`scripts/ledger.py` from the run's folders. The chain runs are 23.5 CDS
+periods each (20 us of ramp and reset hold, then 21 periods), decc 10.4,
+settle and linearity 9.5. The tap bench carries the DECC for 6 us from an
+operating point, and the dnl bench for one operating point. The CPU minutes
+are ngspice's own total analysis time.
 
-| bench | run | periods | start (min) | end (min) | wall (min) | analysis (min) | iterations | points |
+| bench | run | periods | start (min) | end (min) | wall (min) | CPU (min) | iterations | points |
 |---|---|---|---|---|---|---|---|---|
-| chain | ss_cold | 23.5 | 0.0 | 26.2 | 26.2 | 26.1 | 45,788 | 13,863 |
-| chain | tt | 23.5 | 0.0 | 26.8 | 26.8 | 26.7 | 45,211 | 13,708 |
-| chain | tt_sample_4 | 23.5 | 0.0 | 26.9 | 26.9 | 26.9 | 45,826 | 13,859 |
-| chain | ss_hot | 23.5 | 0.0 | 25.8 | 25.8 | 25.8 | 45,329 | 13,866 |
-| chain | tt_sample_1 | 23.5 | 0.0 | 25.2 | 25.2 | 25.2 | 45,792 | 13,796 |
-| chain | tt_sample_2 | 23.5 | 0.0 | 27.1 | 27.1 | 27.0 | 45,408 | 13,730 |
-| chain | ff_hot | 23.5 | 0.0 | 26.5 | 26.5 | 26.4 | 46,020 | 14,015 |
-| chain | tt_sample_3 | 23.5 | 0.0 | 25.7 | 25.7 | 25.7 | 46,003 | 13,812 |
-| chain | tt_sample_5 | 23.5 | 25.3 | 51.5 | 26.3 | 26.2 | 45,832 | 13,789 |
-| chain | tt_sample_6 | 23.5 | 25.8 | 51.4 | 25.6 | 25.5 | 45,432 | 13,771 |
-| decc | tt | 10.4 | 25.9 | 37.9 | 12.0 | 11.9 | 21,087 | 6,329 |
-| decc | ss_cold | 10.4 | 26.2 | 37.7 | 11.5 | 11.5 | 20,414 | 6,220 |
-| decc | ss_hot | 10.4 | 26.5 | 37.1 | 10.6 | 10.5 | 19,398 | 6,056 |
-| decc | ff_hot | 10.4 | 26.8 | 38.3 | 11.5 | 11.5 | 20,376 | 6,288 |
-| dnl | tt | op | 27.0 | 27.0 | 0.1 | 0.0 |  |  |
-| dnl | ss_cold | op | 27.1 | 27.2 | 0.1 | 0.0 |  |  |
-| dnl | ss_hot | op | 27.1 | 27.2 | 0.1 | 0.0 |  |  |
-| dnl | ff_hot | op | 27.2 | 27.3 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_1 | op | 27.2 | 27.3 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_2 | op | 27.3 | 27.4 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_3 | op | 27.3 | 27.4 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_4 | op | 27.4 | 27.5 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_5 | op | 27.4 | 27.5 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_6 | op | 27.5 | 27.6 | 0.1 | 0.0 |  |  |
-| linearity | tt | 9.5 | 27.5 | 38.0 | 10.4 | 10.4 | 19,742 | 5,636 |
-| linearity | ss_cold | 9.5 | 27.6 | 37.6 | 10.0 | 9.9 | 18,553 | 5,453 |
-| linearity | ss_hot | 9.5 | 37.1 | 47.5 | 10.3 | 10.2 | 17,705 | 5,374 |
-| linearity | ff_hot | 9.5 | 37.6 | 48.2 | 10.6 | 10.6 | 18,826 | 5,580 |
-| settle | tt | 9.5 | 37.8 | 49.3 | 11.6 | 11.5 | 21,239 | 6,730 |
-| settle | ss_cold | 9.5 | 37.9 | 50.6 | 12.7 | 12.7 | 20,945 | 6,651 |
-| settle | ss_hot | 9.5 | 38.0 | 49.6 | 11.6 | 11.6 | 19,849 | 6,369 |
-| settle | ff_hot | 9.5 | 38.4 | 50.4 | 12.0 | 12.0 | 20,615 | 6,634 |
-| tap | tt | 6 us | 48.9 | 53.1 | 4.1 | 4.0 | 3,726 | 1,459 |
-| tap | ss_cold | 6 us | 49.3 | 53.2 | 3.9 | 3.8 | 3,661 | 1,449 |
-| tap | ss_hot | 6 us | 49.6 | 53.4 | 3.8 | 3.7 | 3,631 | 1,426 |
-| tap | ff_hot | 6 us | 50.4 | 54.2 | 3.8 | 3.7 | 3,645 | 1,446 |
+| chain | ff_hot | 23.5 | 0.0 | 34.8 | 34.8 | 34.7 | 57,560 | 19,490 |
+| chain | ss_cold | 23.5 | 0.0 | 34.6 | 34.6 | 34.5 | 58,472 | 19,492 |
+| chain | tt_sample_2 | 23.5 | 0.0 | 36.0 | 36.0 | 35.9 | 58,115 | 19,459 |
+| chain | ss_hot | 23.5 | 0.0 | 34.4 | 34.4 | 34.4 | 58,000 | 19,577 |
+| chain | tt | 23.5 | 0.0 | 34.4 | 34.4 | 34.2 | 57,495 | 19,403 |
+| chain | tt_sample_3 | 23.5 | 0.0 | 35.0 | 35.0 | 34.9 | 58,027 | 19,469 |
+| chain | tt_sample_1 | 23.5 | 0.0 | 35.8 | 35.8 | 35.7 | 58,336 | 19,496 |
+| chain | tt_sample_4 | 23.5 | 0.0 | 35.3 | 35.3 | 35.2 | 57,904 | 19,459 |
+| chain | tt_sample_5 | 23.5 | 34.4 | 64.4 | 30.0 | 29.9 | 58,183 | 19,506 |
+| chain | tt_sample_6 | 23.5 | 34.5 | 63.1 | 28.6 | 28.6 | 57,938 | 19,480 |
+| decc | tt | 10.4 | 34.6 | 47.6 | 13.0 | 12.9 | 26,199 | 9,027 |
+| decc | ss_cold | 10.4 | 34.8 | 47.2 | 12.4 | 12.3 | 25,991 | 8,951 |
+| decc | ss_hot | 10.4 | 35.0 | 47.0 | 11.9 | 11.8 | 24,641 | 8,764 |
+| decc | ff_hot | 10.4 | 35.3 | 47.9 | 12.6 | 12.5 | 25,267 | 8,928 |
+| dnl | tt | 0 | 35.8 | 35.9 | 0.1 | 0.0 |  |  |
+| dnl | ss_cold | 0 | 35.9 | 36.0 | 0.1 | 0.0 |  |  |
+| dnl | ss_hot | 0 | 36.0 | 36.1 | 0.1 | 0.0 |  |  |
+| dnl | ff_hot | 0 | 36.0 | 36.1 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_1 | 0 | 36.1 | 36.2 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_2 | 0 | 36.1 | 36.2 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_3 | 0 | 36.2 | 36.3 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_4 | 0 | 36.2 | 36.3 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_5 | 0 | 36.3 | 36.4 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_6 | 0 | 36.3 | 36.4 | 0.1 | 0.0 |  |  |
+| linearity | tt | 9.5 | 36.4 | 49.3 | 12.9 | 12.8 | 24,956 | 8,355 |
+| linearity | ss_cold | 9.5 | 36.4 | 48.3 | 11.9 | 11.8 | 24,101 | 8,169 |
+| linearity | ss_hot | 9.5 | 47.0 | 58.3 | 11.3 | 11.3 | 22,974 | 8,080 |
+| linearity | ff_hot | 9.5 | 47.2 | 58.4 | 11.2 | 11.1 | 23,782 | 8,228 |
+| settle | tt | 9.5 | 47.6 | 58.1 | 10.5 | 10.4 | 21,149 | 6,712 |
+| settle | ss_cold | 9.5 | 47.9 | 58.4 | 10.5 | 10.5 | 21,118 | 6,680 |
+| settle | ss_hot | 9.5 | 48.3 | 58.5 | 10.2 | 10.1 | 19,867 | 6,380 |
+| settle | ff_hot | 9.5 | 49.3 | 59.0 | 9.7 | 9.6 | 20,581 | 6,660 |
+| noise | tt |  | 58.1 | 58.1 | 0.0 |  |  |  |
+| noise | ss_cold |  | 58.2 | 58.2 | 0.1 |  |  |  |
+| noise | ss_hot |  | 58.3 | 58.3 | 0.0 |  |  |  |
+| noise | ff_hot |  | 58.3 | 58.4 | 0.0 |  |  |  |
+| csa_loop | tt |  | 58.3 | 58.5 | 0.1 |  |  |  |
+| csa_loop | ss_cold |  | 58.4 | 58.5 | 0.1 |  |  |  |
+| csa_loop | ss_hot |  | 58.4 | 58.5 | 0.1 |  |  |  |
+| csa_loop | ff_hot |  | 58.4 | 58.6 | 0.1 |  |  |  |
+| pga_loop | tt |  | 58.5 | 58.6 | 0.1 |  |  |  |
+| pga_loop | ss_cold |  | 58.5 | 59.1 | 0.6 |  |  |  |
+| pga_loop | ss_hot |  | 58.5 | 58.6 | 0.1 |  |  |  |
+| pga_loop | ff_hot |  | 58.5 | 58.7 | 0.2 |  |  |  |
+| bias | tt |  | 58.6 | 58.6 | 0.0 |  |  |  |
+| bias | ss_cold |  | 58.6 | 58.6 | 0.0 |  |  |  |
+| bias | ss_hot |  | 58.6 | 58.6 | 0.0 |  |  |  |
+| bias | ff_hot |  | 58.6 | 58.7 | 0.0 |  |  |  |
+| tap | tt | 0 | 58.7 | 62.6 | 4.0 | 3.9 | 3,718 | 1,459 |
+| tap | ss_cold | 0 | 58.7 | 62.6 | 3.9 | 3.8 | 3,629 | 1,438 |
+| tap | ss_hot | 0 | 58.8 | 62.8 | 4.0 | 3.9 | 3,621 | 1,425 |
+| tap | ff_hot | 0 | 59.0 | 62.5 | 3.5 | 3.5 | 3,652 | 1,451 |
 
-runs: 36, span 54.2 min, 414 core-minutes of wall time
+runs: 52, span 64.4 min, 495 core-minutes of wall time
 
 signoff starts its runs in the order of the rows that need them, so the ten
 chain runs start first and run in two waves, eight at once and then the last
-two samples beside decc, linearity and settle. The chains set CI's wall time.
-The ngspice runs add up to 415 core-minutes of wall time (the
-sum of each run's wall time, one thread each): chain 262, decc 46, settle 48,
-linearity 41, tap 16 and the short benches 2. The flow adds about 7 min on 4
-cores. Against the run at 8359ac6 (91 min, 542 core-minutes) the decc bench
-lost its six samples to the DC bench, and the chain, now 188 us with the
-gain-0 reads and run ten times instead of four, costs 26 min a run against
-50 to 53, because trap takes a fifth fewer iterations and each iteration
-cost 35 ms against 62. A 2-core machine would need about 210 min for the same
-runs, beyond CI's 120 min, which `signoff/pending` lists.
+two samples beside decc, linearity and settle. The chains set CI's wall
+time. The ngspice runs add up to 495 core-minutes of wall time (the sum of
+each run's wall time, one thread each): chain 343, decc 50, linearity 47,
+settle 41, tap 15 and the short benches 2. The flow adds about 7 min on 4
+cores. Against the run at 813a0c7 on the schematic core (55 min, 415
+core-minutes) the chain costs 35 min a run in the first wave against 26,
+because its strobe and start marks raise a run from about 45,000 to 58,000
+iterations (section 5.1), and the decc and linearity runs carry the start
+marks too (about 5,000 iterations each). CI thus stays within its 75 min
+aim but above the architecture's 55 min. A 2-core machine would need about
+250 min for the same runs, beyond CI's 120 min, which `signoff/pending`
+lists.
 
 The decc, linearity and settle benches print their own counts
 (`start_iter_per_us` and `start_points_per_us` from 0 to their first stored
@@ -454,9 +510,9 @@ the figures below, per simulated microsecond after the first stored point
 
 | bench | reltol | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| decc | 1e-3, code edges marked | 283 iterations, 81 points | 271, 79 | 255, 76 | 274, 80 |
-| linearity | 1e-3, code set at 12 us | 280 iterations, 72 points | 257, 69 | 243, 68 | 266, 71 |
-| settle | 1e-4 | 271 iterations, 85 points | 262, 82 | 253, 80 | 272, 86 |
+| decc | 1e-3, code edges marked | 279 iterations, 82 points | 271, 80 | 256, 78 | 269, 80 |
+| linearity | 1e-3, code set at 12 us | 278 iterations, 74 points | 257, 71 | 242, 69 | 262, 72 |
+| settle | 1e-4 | 270 iterations, 85 points | 261, 83 | 252, 80 | 270, 86 |
 
 The run times of the short benches are listed below.
 
@@ -477,18 +533,22 @@ The run times of the short benches are listed below.
 
 A looser solver setting can keep every read of the search and still flip a
 comparator decision, so every setting of the chain is judged on the codes
-of every period at every corner and in every sample, against gear at the
-same reltol. Trap ends every one of the ten runs on gear's code (samples 1
-and 2 against the gear runs of the design review, R25, because gear with the
-chain's code marks stops there). In three of them (tt, samples 3 and 6) it decided a +20 to +24 mV input negative where
-gear decides it positive, and the search reached the same code through its
-final retest. Marking the STB edge every 0.5 ns from 3 to 13 ns after its
-clock edge gave trap gear's decisions at tt and in samples 3 and 6, but in
-CI it stopped sample 5 with "timestep too small" at the STB falling edge of
-period 18, so the chain runs without those marks and the finding stands in
-`signoff/pending`. The code sequences are listed side by side in the design
-notes, entry 8.5, and the CI run's codes match those of run V1 in every
-period of every run (entry 8.9).
+of every period at every corner and in every sample. On the schematic core,
+trap without strobe marks ended every one of the ten runs on gear's code,
+but in three of them (tt, samples 3 and 6) it decided a +20 to +24 mV input
+negative where gear decided it positive, and the search reached the same
+code through its final retest (design notes, entry 8.5). Marking the STB
+rise every 0.5 ns from 3 to 13 ns gave trap gear's decisions there.
+
+The chain on the drawn core now marks both STB edges every 0.25 ns (8 ns
+from the rise, 5 ns from the fall), because every stop on the drawn core
+fell at one of them (design notes, entries 10.8 to 10.10). In the ten runs
+of design notes run W23, which give the same codes as the CI run of
+section 2, every code move of the binary search (periods 3 to 10) has the
+sign of the read before it wherever that read is 5 mV or more, as
+`scripts/search_codes.py` prints them; the smallest such read is 12.1 mV
+(sample 4) and 13.1 mV (ff_hot). No gear run of the chain on the drawn core
+was made, so the codes are not compared with gear's there.
 
 ### 5.4 Clock, edge cases and tests
 

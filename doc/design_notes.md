@@ -748,6 +748,7 @@ and 4.
 | W21 | W20's sample 6 deck by hand, to 29 us | tt, sample 6 | the same file three times; W17's deck; the same deck with other saved vectors and a stop at 29 us; and with xmu = 0.45, 0.4, gear or the STB edges marked | the same file stops at 27.505 us in all three runs, with the same counts; every other deck passes 27.5 us |
 | W22 | chain, `signoff sim`, ten runs | all four and six samples | W17's deck with xmu = 0.4 | six runs to the end; ff_hot and samples 1, 2 and 4 "timestep too small" ("cause unrecorded", a step of 1.25e-19 s) at 67.504, 51.505, 147.504 and 75.505 us, each 2 to 3.5 ns after an STB rise; period 6 at tt in 2,004 iterations |
 | W23 | chain, `signoff sim`, ten runs | all four and six samples | W17's deck with both STB edges marked every 0.25 ns, for 8 ns from the rise and 5 ns from the fall | all ten to the end: codes 592 (tt), 586, 586, 599 and 586 to 594 in the samples; residual_steps up to 0.744 (sample 3); period 6 at tt in 2,449 iterations and 767 points, 2,423 to 2,497 elsewhere; 57,495 to 58,472 iterations a run |
+| W24 | `.ci/run` at 5b75261 | whole | W23's chain deck | green, 3,930 s: the three leaf configurations SIGNOFF PASS, the channel SIGNOFF OPEN with 23 of 24 rows met (the model's pending); the chain runs repeat W23's counts exactly; 495 core-minutes |
 
 1. **The feedback and storage capacitors came out large.** Magic extracts
    about 0.66 fF from each MIM's top plate to the Metal5 rim of its own
@@ -840,5 +841,9 @@ and 4.
    0.2 ns for 4 ns as before W18. All ten runs of W23 ran to the end. The
    54 marks cost about 445 iterations a period (2,449 against 2,004 in
    W22 at tt), so a whole chain takes about 58,000 iterations against
-   45,000 before.
+   45,000 before. The marks also settle entry 8.5's finding on the drawn
+   core: in the ten runs of W23 every code move of the binary search
+   (periods 3 to 10) has the sign of the read before it wherever that read
+   is 5 mV or more (`scripts/search_codes.py`, read run by run), the
+   smallest such read being 12.1 mV; no gear run was made there.
 
