@@ -287,7 +287,10 @@ C6 records a sizing choice made against the margin aim of that review.
        starts tick 2 of every period, where the code lines switch. The gain
        pin falls on the same edge, so the gain lines switch inside the
        marks too.
-     - Row ``trim_residual`` in its six samples.
+     - Row ``trim_residual`` in its six samples. On the drawn core the
+       stop at 83.50 us was read again: it falls 3 ns after the clock edge
+       that raises STB (tick 30), not at a code edge, and both STB edges
+       are now marked every 0.25 ns (design notes, entries 10.8 to 10.10).
    * - R26
      - A looser tolerance can pass on the reads and still flip a decision:
        trap at reltol 2e-3 ended mismatch sample 1 at 591 where gear ends at
@@ -295,12 +298,12 @@ C6 records a sizing choice made against the margin aim of that review.
      - Medium
      - Every solver setting is judged on the search's codes at every corner
        and sample. Trap at reltol 1e-3 ended every run on gear's code but
-       decided +20 to +24 mV negative in three of them. Marks on the STB
-       edge restored gear's decisions in those three and stopped a fourth
-       sample in CI, so the chain runs without them and the wrong decisions
-       stay pending.
-     - Design notes, entries 8.5 and 8.9 (the codes of gear and trap side by
-       side, every corner and sample).
+       decided +20 to +24 mV negative in three of them on the schematic
+       core. The chain on the drawn core marks both STB edges every
+       0.25 ns; in its ten runs every binary-search move has the sign of
+       the read before it (reads of 5 mV or more). No gear run of the chain
+       on the drawn core was made.
+     - Design notes, entries 8.5, 8.9 and 10.10; README, section 5.3.
    * - C6
      - The DECC step and range keep 15 and 17 % margin at ff_hot, where the
        MIM corner takes 10 % off the storage pair, against an aim of 30 %.
