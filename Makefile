@@ -27,7 +27,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LEAVES     := csa_ota csa_fb decc_sw
 GDS        := $(LEAVES:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all setup rtl layout layout-png sim-config sim bench trim-negative trim-beyond crossings logic-bench test check clean
+.PHONY: all setup rtl layout layout-png sim-config sim bench model-fault trim-negative trim-beyond crossings logic-bench test check clean
 
 all: rtl
 
@@ -86,6 +86,19 @@ sim: setup rtl sim-config
 # One bench at one corner: make bench BENCH=settle CORNER=ss_hot
 bench: setup rtl sim-config
 	$(SIGNOFF) sim $(SIM_CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# The model bench on a copy of the tracked tree with the planted string
+# fault applied, to show the model's figures that the fault moves
+FAULT_COPY  := $(BUILD)/model_fault
+MODEL_FAULT := tests/faults/decc_dac_unit_half_width.patch
+
+model-fault: setup
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
+	patch -d $(FAULT_COPY) -p1 < $(MODEL_FAULT)
+	$(MAKE) -C $(FAULT_COPY) rtl layout sim-config
+	cd $(FAULT_COPY) && $(SIGNOFF) sim $(SIM_CONFIG) model --corner $(CORNER) --samples 0
 
 # The whole channel at -20 fF and at +150 fF, beyond the DECC's range
 trim-negative: setup rtl sim-config

@@ -16,7 +16,12 @@ that covers it. R1 to R7 come from the first review of the plan, C1 to C4 from
 the second, R8 to R13 from a reading of the first cut as a netlist and its
 runs at tt, R14 to R16 from a second reading of the changed plan, and R17 to
 R26 from a review of the whole-channel landing, its decks and its CI record.
-C6 records a sizing choice made against the margin aim of that review.
+C6 records a sizing choice made against the margin aim of that review. R27
+to R34 come from a review of the drawn-core landing, which also ran the chain
+at mismatch seeds beyond CI's six. R30 is repaired in the pending list and
+the README. R27 to R29 and R31 to R34 are repaired in the next change of the
+channel, so their fix column says what is planned and their cover column
+names the pending row that holds them open until then.
 
 .. list-table::
    :header-rows: 1
@@ -37,14 +42,15 @@ C6 records a sizing choice made against the margin aim of that review.
        dC.
      - ``chain.gain_mv_per_ff``, ``decc.gain_mv_per_ff`` and
        ``noise.gain_mv_per_ff``, each measured with a known dC; row
-       ``model_agreement`` (pending, model not built).
+       ``model_agreement``, the model's slopes at gain codes 31 and 0 and
+       across code 512 against a transient with a known dC at every corner.
    * - R2
      - A single-ended DECC put Coff*(VREF - TAP) into the common-mode sum and
        bowed Ceq(k) by 7 to 9 steps, unseen at dC = 0.
      - High
      - Differential DECC, two 128 fF halves swapping between TAP and VREF;
        the search half step comes from VREF1.
-     - ``decc`` bench with nulled codes; row ``decc_inl`` (pending, model).
+     - ``decc`` bench with nulled codes; row ``decc_inl`` (model bench).
    * - R3
      - With dC = 0 the decc bench asked the CSA for 1.28 V a side at codes 0
        and 1023 and read a wrong DNL and range.
@@ -304,6 +310,80 @@ C6 records a sizing choice made against the margin aim of that review.
        the read before it (reads of 5 mV or more). No gear run of the chain
        on the drawn core was made.
      - Design notes, entries 8.5, 8.9 and 10.10; README, section 5.3.
+   * - R27
+     - The tap row measures 1023 to 513 and 0 to 513 (3.15 us at ss_cold),
+       while 0 to 512 took 3.28 us. The search enters 512 from 511, and from
+       513 when a vote fails, and 511 to 512 moves the PMOS subtree from
+       code 1023's path to code 512's.
+     - High
+     - Planned: the tap bench takes the worst of 511 to 512, 513 to 512, 0 to
+       512, 1023 to 513 and 0 to 513 with the CSA as its load, and the PMOS
+       half is resized or the decoding folded about mid-scale until the worst
+       case holds 30 % margin at ss_cold.
+     - Pending rows ``decc_tap_512`` and ``tap_bench_load``.
+   * - R28
+     - The drawn core is three leaves, each extracted alone and joined in
+       the channel by ideal wires, so no bench sees the coupling of INP and
+       INN to PM, PMB, TAP and the phase lines.
+     - Medium
+     - Planned: the cell ``csa_core`` places and wires the three leaves,
+       with INP and INN as a shielded matched pair, and is signed off and
+       simulated extracted as one cell.
+     - Pending row ``csa_core``.
+   * - R29
+     - ``cf_mismatch`` and ``storage_match`` read a mirror-symmetric
+       netlist without mismatch and cannot fail, while 30 MIM mismatch
+       samples gave up to 0.41 and 0.44 %.
+     - Medium
+     - Planned: the rows run with mismatch samples, or a mismatch row with a
+       limit written from the step's error and the CSA's common-mode
+       rejection stands beside them.
+     - Pending row ``mim_mismatch_rows``; the model takes the 0.41 % Cf
+       imbalance for its CMFB noise term.
+   * - R30
+     - Two pending reasons and README section 5.2 called 75 min CI's aim,
+       while the specification aims at 30 min and the architecture's ledger
+       at about 55 min.
+     - Medium
+     - Both pending reasons and the ledger state CI's time against 30 and
+       55 min.
+     - Pending rows ``ci_wall_time`` and ``ci_two_cores``; README,
+       section 5.2.
+   * - R31
+     - ``csa_ota_a0`` reads A0 at zero swing in PH1 with the CMFB node held
+       by an ideal source, while the need it cites holds over +-0.6 V a
+       side.
+     - Low
+     - Planned: A0 also at +-0.6 V differential in PH2 with the
+       switched-capacitor CMFB at ss_cold, the worst printed against
+       80.1 dB.
+     - Pending row ``csa_ota_a0_swing``; row ``nonlinearity`` covers the
+       channel until then.
+   * - R32
+     - At mismatch seeds 12, 13 and 14 the chain ended 1.37, 1.24 and 2.39
+       steps off, each at gain code 0, while every gain-31 residual stayed
+       within 0.14 fF. CI's six samples hid it.
+     - High
+     - The lock judges ``trim_residual`` at mean plus 3 sigma of its six
+       samples. Planned: the offset at gain code 0 is found and mended.
+     - Pending row ``leycal:spec:trim_residual`` with its figure; the
+       model's search population prints the share of searches more than one
+       step off at gain code 31.
+   * - R33
+     - After the gain pin falls from 31 to 0 the PGA output drifts by about
+       1 mV a period for several periods, inside the window of the chain's
+       gain-0 reads.
+     - High
+     - Planned: the cause is found and shortened, and the gain-0 reads come
+       after the output has settled to a tenth of a step.
+     - Pending row ``leycal:spec:trim_residual``.
+   * - R34
+     - The logic passes the gain pin to the PGA combinationally once done,
+       so a pin moved between ticks 15 and 30 corrupts that period.
+     - Medium
+     - Planned: the logic registers the gain at the period's start, and
+       the logic bench moves the pin at every tick.
+     - Pending row ``gain_pin_register``.
    * - C6
      - The DECC step and range keep 15 and 17 % margin at ff_hot, where the
        MIM corner takes 10 % off the storage pair, against an aim of 30 %.

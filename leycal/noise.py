@@ -62,7 +62,7 @@ def cds_variance(frequency, psd, interval=CDS_INTERVAL, ripples=200, points_per_
         raise MeasureError("the PSD is negative")
 
     def density(grid):
-        floor = max(np.max(psd), 1e-300) * 1e-30
+        floor = max(np.max(psd) * 1e-30, 1e-300)
         return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(psd, floor))))
 
     start, stop = frequency[0], frequency[-1]

@@ -126,6 +126,8 @@ LG7   Q31SP VOCMQ31S 1G
 LG8   Q31SN VOCMQ31S 1G
 
 .control
+set wr_vecnames
+set wr_singlescale
 op
 let vh = v(avdds)
 set supply = "$&vh"
@@ -163,6 +165,7 @@ foreach phase 1 2
     let tdm = -(v({$load}.sump) - v({$load}.sumn)) / (v({$load}.gp) - v({$load}.gn))
     let mag = db(tdm)
     let ph = cph(tdm) * 180 / pi
+    wrdata csa_loop_{$pname}_{$load}.txt tdm
     let fu = -1
     let phu = 0
     meas ac fu when mag=0 fall=1

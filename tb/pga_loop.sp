@@ -91,6 +91,8 @@ XI    AVDD VSS PH1S PH1BS PH2S PH2BS GS GBS pgacell mode=2
 XH    AVDD VSS PH1S PH1BS PH2S PH2BS GS GBS pgacell mode=3
 
 .control
+set wr_vecnames
+set wr_singlescale
 save all
 op
 let vh = v(avdds)
@@ -131,6 +133,7 @@ foreach phase 1 2
     let iz = i(v.xi.vzp) - i(v.xi.vzn)
     let ti = (1 + iz) / (-iz)
     let t = (tv*ti - 1) / (tv + ti + 2)
+    wrdata pga_loop_ph{$phase}_g{$code}.txt t
     let tmag = mag(t)
     let tph = 180/pi*cph(t)
     let ugf = -1
