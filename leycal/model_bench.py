@@ -212,16 +212,15 @@ def transistor_slopes(reads):
 # ---------------------------------------------------------------- model figures
 
 COMPARATOR_OFFSET = 3.9e-3   # V, sigma of six mismatch seeds on the comparator bench (first cut)
-COMPARATOR_NOISE = 0.3e-3    # V rms a decision, kT/C of its 10 fF integrating nodes over a gain of 3
-CF_IMBALANCE = 0.0041        # the widest Cf pair mismatch of 30 MIM mismatch samples
+COMPARATOR_NOISE = 0.3e-3    # V rms a decision, estimate: kT/C of two 10 fF integrating nodes over a gain of 3
+CF_IMBALANCE = 0.0041        # the widest Cf pair mismatch of 30 MIM mismatch samples, random
 SENSOR = 1e-12               # each electrode of the bench's MEMS model
 PAD = 3e-12                  # bond-pad parasitic on each electrode
 INPUT_GATE = 0.3e-12         # input pair gates and wiring on each input, estimate
 CMFB_SENSE = 100e-15         # each CMFB sense capacitor of csa_ota
 PGA_WIRING = 4e-15           # estimated load on each summing node
 RESET_GAP = 1.5e-6           # PH1A falls to the PGA's reference sample
-SEARCH_GAIN_CODE = 31
-GAIN_CODE_NOISE = 31
+GAIN_CODE = 31               # the search's gain code, and gain 8 of the noise row
 
 
 def decc_levels(folder, afe, leaves):
@@ -249,14 +248,14 @@ def noise_terms(folder, temperature_c, storage, feedback, imbalance, node, pga, 
     csa_share = sum(variance for variance, name in ranking if name.startswith("xcsa.")) / total
     ota = math.sqrt(noise.cds_variance(frequency, psd)) / gain_v_per_f
     fixed, unit, cfb = pga
-    sampled = fixed + GAIN_CODE_NOISE * unit + cfb + PGA_WIRING
+    sampled = fixed + GAIN_CODE * unit + cfb + PGA_WIRING
     sigma = {
         "csa_ota": ota * math.sqrt(csa_share),
         "pga_ota": ota * math.sqrt(1 - csa_share),
         "storage_ktc": model.storage_ktc(temperature_c, storage, vexc),
         "reset_leak": model.reset_leak(temperature_c, node, tau, RESET_GAP, vexc),
         "pga_ktc": model.pga_ktc(temperature_c, sampled, cfb, gain_v_per_f),
-        "cmfb_ktc": model.cmfb_ktc(temperature_c, CMFB_SENSE, feedback, vexc, imbalance),
+        "cmfb_ktc": model.cmfb_ktc(temperature_c, CMFB_SENSE, feedback, vexc, max(imbalance, CF_IMBALANCE)),
         "comparator": model.comparator_noise(COMPARATOR_NOISE, gain_v_per_f),
     }
     terms = {f"{name}_af_rthz": model.af_per_rthz(value) for name, value in sigma.items()}
@@ -286,7 +285,7 @@ def figures(folder, corner, temperature_c, cells, afe="netlist/leycal_afe.sp", l
     reads, vexc = transfer_reads(folder / "model_tran.txt")
     measured = transistor_slopes(reads)
     common = model.common_step(vexc, SENSOR, cancel, node)
-    gain31 = model.pga_gain(31, *pga)
+    gain31 = model.pga_gain(GAIN_CODE, *pga)
     gain0 = model.pga_gain(0, *pga)
     predicted = {
         "g31_mv_per_ff": model.signal_slope(gain31, vexc, feedback, common) * 1e-15 * 1e3,

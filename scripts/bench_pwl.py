@@ -433,29 +433,24 @@ TAP_BLOCKS = {"decc.sp": decc_run}
 RUN_BLOCKS = {"model.sp": model_run}
 
 
+def replace_block(path, text, begin, end, lines, what):
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        sys.exit(f"{path}: no generated {what}")
+    block = "\n".join([begin, *lines, end])
+    return pattern.sub(lambda match: block, text)
+
+
 def main(paths):
     for path in map(Path, paths):
         if path.name in TABLES:
             path.write_text("\n".join(TABLES[path.name]()) + "\n")
             continue
-        text = path.read_text()
-        block = "\n".join([BEGIN, *DECKS[path.name](), END])
-        pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-        if not pattern.search(text):
-            sys.exit(f"{path}: no generated block")
-        text = pattern.sub(lambda match: block, text)
+        text = replace_block(path, path.read_text(), BEGIN, END, DECKS[path.name](), "block")
         if path.name in TAP_BLOCKS:
-            block = "\n".join([TAPS_BEGIN, *TAP_BLOCKS[path.name](), TAPS_END])
-            pattern = re.compile(re.escape(TAPS_BEGIN) + ".*?" + re.escape(TAPS_END), re.S)
-            if not pattern.search(text):
-                sys.exit(f"{path}: no generated tap block")
-            text = pattern.sub(lambda match: block, text)
+            text = replace_block(path, text, TAPS_BEGIN, TAPS_END, TAP_BLOCKS[path.name](), "tap block")
         if path.name in RUN_BLOCKS:
-            block = "\n".join([RUN_BEGIN, *RUN_BLOCKS[path.name](), RUN_END])
-            pattern = re.compile(re.escape(RUN_BEGIN) + ".*?" + re.escape(RUN_END), re.S)
-            if not pattern.search(text):
-                sys.exit(f"{path}: no generated run block")
-            text = pattern.sub(lambda match: block, text)
+            text = replace_block(path, text, RUN_BEGIN, RUN_END, RUN_BLOCKS[path.name](), "run block")
         path.write_text(text)
     return 0
 

@@ -197,10 +197,8 @@ def margin(spec, value):
 
 
 def source(spec, run, drawn):
-    if bench_of(spec) == "model":
-        return "model"
     collapsed = {spec["name"]: {where: numbers[0] for where, numbers in run.get(spec["name"], {}).items()}}
-    return results_table.source(spec["name"], collapsed, bench_of(spec) in drawn)
+    return results_table.source(spec["name"], collapsed, bench_of(spec) in drawn, bench_of(spec))
 
 
 def absent(spec, reasons):

@@ -21,13 +21,16 @@ ITERATIONS = re.compile(r"^Transient iterations = (\d+)")
 POINTS = re.compile(r"^Transient timepoints = (\d+)")
 
 # CDS periods with the DECC in the deck, counted from each deck's tran line
-PERIODS = {"chain": 23.5, "decc": 10.4, "settle": 9.5, "linearity": 9.5, "tap": 0, "dnl": 0}
+PERIODS = {"chain": 23.5, "decc": 10.4, "settle": 9.5, "linearity": 9.5, "tap": 0, "dnl": 0, "model": 6.4}
+
+# A command bench logs to command.log; the model bench's counts are those of its transient.
+COUNTED = {"model": "transfer.log"}
 
 
 def started(log):
-    command = log.with_name("run.log.cmd")
+    command = log.with_name(log.name + ".cmd")
     if not command.is_file():
-        raise SystemExit(f"{log.parent}: no run.log.cmd, so no start time")
+        raise SystemExit(f"{log.parent}: no {command.name}, so no start time")
     return command.stat().st_mtime
 
 
@@ -39,11 +42,13 @@ def last(pattern, lines):
 
 def runs(folder, benches):
     rows = []
-    for log in sorted(Path(folder, "spec").glob("*/*/run.log")):
+    logs = sorted(Path(folder, "spec").glob("*/*/run.log")) + sorted(Path(folder, "spec").glob("*/*/command.log"))
+    for log in logs:
         bench, corner = log.parent.parent.name, log.parent.name
         if benches and bench not in benches:
             continue
-        lines = log.read_text(errors="replace").splitlines()
+        counted = log.with_name(COUNTED[bench]) if bench in COUNTED else log
+        lines = counted.read_text(errors="replace").splitlines() if counted.is_file() else []
         rows.append({"bench": bench, "corner": corner, "start": started(log), "end": log.stat().st_mtime,
                      "cpu_s": last(CPU, lines), "iterations": last(ITERATIONS, lines),
                      "points": last(POINTS, lines)})

@@ -111,9 +111,12 @@ def read_readme(commit):
         names = [name.replace("(project row)", "").strip() for name in cells[0].split(",")]
         for column, text in zip(header[3:], cells[3:]):
             where = column if not column.isdigit() else f"tt sample {column}"
+            # a drawn-core figure is followed by its schematic figure in brackets
             try:
-                value = float(text)
+                value = float(text.split()[0]) if text.split() else None
             except ValueError:
+                value = None
+            if value is None:
                 continue
             for name in names:
                 values.setdefault(name, {})[where] = (value, "schematic")
@@ -165,10 +168,13 @@ def cell(row, where, run, schematic, drawn=False):
     return value, text
 
 
-def source(row, run, drawn=False):
+def source(row, run, drawn=False, bench=None):
     kinds = sorted({netlist for value, netlist in run.get(row, {}).values()})
     if not kinds:
         return "pending" if row in pending_rows() else "missing"
+    if bench == "model":
+        # signoff calls a command bench's figure schematic; this one is the model's
+        return "model, against a transient with the drawn core extracted"
     if drawn and kinds == ["schematic"]:
         return "drawn core extracted, rest schematic"
     if kinds == ["configured"]:
@@ -199,7 +205,8 @@ def tables(run, schematic):
             if value is not None:
                 values.append(value)
         lines.append(f"| {spec['name']} | {spec['figure']} | {limit(spec)} | " + " | ".join(cells)
-                     + f" | {margin(spec, values)} | {source(spec['name'], run, spec['figure'].split('.')[0] in drawn)} |")
+                     + f" | {margin(spec, values)} | "
+                     + f"{source(spec['name'], run, spec['figure'].split('.')[0] in drawn, spec['figure'].split('.')[0])} |")
     count = max((spec["samples"] for spec in sampled), default=0)
     lines += ["", "| row | figure | limit | " + " | ".join(str(k) for k in range(1, count + 1)) + " | margin |",
               "|---|---|---|" + "---|" * count + "---|"]
@@ -215,9 +222,41 @@ def tables(run, schematic):
     return lines
 
 
+def worst(spec, values):
+    """(value, where) nearest the limit, or None when the run has none."""
+    def distance(value):
+        gaps = []
+        if "max" in spec:
+            gaps.append(spec["max"] - value)
+        if "min" in spec:
+            gaps.append(value - spec["min"])
+        return min(gaps)
+    found = [(value, where) for where, (value, _) in values.items()]
+    return min(found, key=lambda pair: distance(pair[0])) if found else None
+
+
+def short_table(run):
+    """One line a row: its worst figure over corners and samples, the margin and the source."""
+    drawn = drawn_benches()
+    lines = ["| row | limit | worst | where | margin | source |", "|---|---|---|---|---|---|"]
+    for spec in rows():
+        bench = spec["figure"].split(".")[0]
+        found = worst(spec, run.get(spec["name"], {}))
+        name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        if found is None:
+            state = "pending" if spec["name"] in pending_rows() else "missing"
+            lines.append(f"| {name} | {limit(spec)} | {state} | | | {state} |")
+            continue
+        value, where = found
+        lines.append(f"| {name} | {limit(spec)} | {number(value)} | {where} | {margin(spec, [value])} | "
+                     f"{source(spec['name'], run, bench in drawn, bench)} |")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("values", help="spec/values.csv of the run")
+    parser.add_argument("--short", action="store_true", help="one line a row, for the README")
     parser.add_argument("--schematic", help="spec/values.csv of a run with --schematic")
     parser.add_argument("--schematic-at", help="a commit whose README gives the schematic's figures")
     args = parser.parse_args()
@@ -225,7 +264,7 @@ def main():
     schematic = read(args.schematic) if args.schematic else None
     if args.schematic_at:
         schematic = read_readme(args.schematic_at)
-    print("\n".join(tables(run, schematic)))
+    print("\n".join(short_table(run) if args.short else tables(run, schematic)))
     return 0
 
 

@@ -319,6 +319,7 @@ a run by hand. They are listed in the table below.
 | `make layout` | the GDS of the drawn leaves, in `build/gds/` |
 | `make layout-png` | their pictures in `doc/` |
 | `make bench BENCH=settle CORNER=ss_hot` | one bench at one corner, no mismatch samples |
+| `make model-fault` | the model bench at tt on a copy of the tree with the planted string fault applied (section 2.6) |
 | `make trim-negative` | the whole channel at -20 fF of mismatch |
 | `make trim-beyond` | the whole channel at +150 fF, beyond the DECC's range |
 | `make logic-bench` | the trim logic's self-checking bench in Icarus |
@@ -569,7 +570,21 @@ below (tt, the chain bench's deck).
 The failures met and what was tried are recorded in `doc/design_notes.md`,
 and the review findings with their coverage in `doc/design_review.rst`. The
 measurement code (`leycal/`) is tested by `pytest` on synthetic signals with
-known answers, and two planted faults are `[[fault]]` entries of the
-sign-off: a start-up device whose gate is tied to its source (the bias
-start-up row fails), and an inverted final retest in the trim logic (the
-logic bench fails). Test inputs that the project writes are in `tests/cases/`.
+known answers. The planted faults are `[[fault]]` entries of the sign-off,
+each a patch applied to a copy, and are listed below.
+
+| patch | slip | row that fails |
+|---|---|---|
+| `bias_startup_dead.patch` | a start-up device whose gate is tied to its source | bias_startup (no start at ss_cold) |
+| `decc_dac_unit_half_width.patch` | string unit XR700 generated at half width, about twice its resistance | decc_dnl (0.988 LSB at every corner, code 701) |
+| `logic_retest_inverted.patch` | the final retest of the search inverted | logic_bench |
+| `decc_sw_storage_open.patch` | the Via4 under the storage capacitor XCP left out | LVS of `signoff/decc_sw.toml` |
+
+The string fault also moves the model's figures, as section 2.6 lists. The
+model's search is compared with the RTL's by `tests/test_model_rtl.py`, which
+runs 13 seeded cases (both clamps, four mismatches within 0.1 step of a
+rounding boundary, and four with 0.3 step rms of compare noise) through
+`leycal.model.run_search` and through the RTL in Icarus
+(`tb/logic/search_cases_tb.sv`) and requires the same code and number of
+compares in every case. Test inputs that the project writes are in
+`tests/cases/`.

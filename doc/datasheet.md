@@ -193,19 +193,34 @@ bench, with the 0.1 % band and the read at tick 29.9.
 
 ![CSA settling after PH2, signoff sim of the settle bench at tt on the work tree at 4643c7b](csa_settling.png)
 
-## 6. DECC transfer
+## 6. DECC transfer and the model
 
 The DECC adds Ceq(k) = 2 * Coff' * (VREF - TAP(k)) / VEXC to the input, with
 Coff' = 128 fF each half and the tap taken from the string through the tree.
 Both the string and the proof-mass swing run from VEXC, so the step in fF does
 not move with the reference. The step, range and DNL rows of section 4 come
 from every string node mapped to its code through the tree as the channel
-wires it (decc and dnl benches). The INL over the 1024 codes is a stretch row
-held on the model.
+wires it (decc and dnl benches).
+
+The model of errors and noise (`leycal/model.py`, run by the model bench at
+every corner) writes the transfer as
+
+    Vod = G(kg) * ((VEXC - dVcm) * dC + VEXC * Ceq(k)) / Cf,   dVcm = VEXC * (Cs - Ccc) / Cin
+
+where Cf, Coff' and the cancel capacitors Ccc are read from the extracted
+core with their wiring, G(kg) from the PGA's capacitors, the taps from a DC
+operating point of the string and tree, and Cin is all that each input sees
+(sensor, pad, Ccc, storage half, Cf, gates and wiring). dVcm is the step of
+the inputs' common mode where Ccc, which follows the MIM corner, differs from
+the sensor's 1 pF. It is about +44 mV at ff_hot and -45 mV at ss_cold and
+ss_hot, and it moves the channel's gain for a sensor signal by about 1.8 %
+while the DECC's differential charge does not see it. The model's slopes at
+gain codes 31 and 0 and across code 512 are compared with a transient of the
+channel at the same corner (row model_agreement), and its DNL and INL over
+the 1024 codes are the decc_inl row and the figures of section 8.
 
 The plot of Ceq(k) with its DNL and INL is written by `scripts/plot_decc.py`
-from the model bench's `model_ceq.txt`. No model run exists yet, so it is not
-drawn.
+from the model bench's `model_ceq.txt`.
 
 ## 7. Noise
 

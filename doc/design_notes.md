@@ -847,3 +847,48 @@ and 4.
    is 5 mV or more (`scripts/search_codes.py`, read run by run), the
    smallest such read being 12.1 mV; no gear run was made there.
 
+
+## 11. The model of errors and noise
+
+The model (`leycal/model.py`) is run by the command bench `model`
+(`leycal/model_bench.py`) at each corner. The bench runs three decks of its
+own with the corner's header and cells: the DC operating point of decc_dac
+(`tb/dnl.sp`), the channel's `.noise` in the transfer phase (`tb/noise.sp`)
+and a 51.5 us transient of the transfer (`tb/model.sp`, 6.4 CDS periods).
+It reads Cf, the storage pair and the cancel capacitors from the extracted
+csa_fb, csa_ota and decc_sw, and the PGA's capacitors from pga_sw. The runs
+behind this section are listed below.
+
+| run | what | corner | result |
+|---|---|---|---|
+| M1 | `signoff sim ... model`, first deck | tt | the transient ran to the end; the post failed on VEXC sampled at 20 us, the first stored point |
+| M2 | M1's folder, read again | tt | slope error 0.36 % (g31 159.87 against 159.29 mV/fF, code 39.95 against 39.83 mV) |
+| M3 | `signoff sim` with one configuration a corner, three at once | ss_cold, ss_hot, ff_hot | slope errors 1.48, 1.46 and 2.36 %, the code slope within 0.37 % |
+| M4 | M2 and M3 read again with the input common-mode step | all four | slope errors 0.41, 0.37, 0.32 and 0.54 % |
+| M5 | M1's transfer deck from an operating point at full supplies | tt | the same cost as the ramp: 945 s, 19,180 transient and 4,183 operating-point iterations |
+
+1. **VEXC was sampled at the first stored point**, which ngspice places a
+   little after 20 us, so the read failed as outside the waveform (M1).
+   VEXC is now read in the middle of the first measured period.
+2. **The model's signal slope missed the transistors' by 2.36 % at ff_hot**
+   and by 1.5 % at ss_cold and ss_hot, in opposite directions, while its
+   slope across code 512 stayed within 0.37 % (M3). The cancel capacitors
+   are MIMs and follow the MIM corner (0.90 pF at bcs, 1.10 pF at wcs),
+   while the sensor stays at 1 pF. The proof-mass step then moves both
+   inputs by VEXC (Cs - Ccc) / Cin, +44 mV at ff_hot and -45 mV at the ss
+   corners, and the sensor's charge scales with VEXC less that step. The
+   DECC's charge is differential and does not see it. The model now
+   carries the step, with Ccc read from the extracted csa_fb and Cin
+   summed from the sensor, the pad, Ccc, the storage half, Cf and an
+   estimated 0.3 pF of gate and wiring. The worst slope error is now
+   0.54 % (M4). The step is also a property of the channel, so the
+   datasheet gives the gain as measured, never from the plain equation.
+3. **The transfer costs about 19,000 to 20,000 iterations a corner** (943
+   to 979 s of CPU with three or four runs on the machine), against about
+   17,000 planned. About 10,800 of them fall before 20 us, in the supply
+   ramp and the settling period. A copy that starts from an operating
+   point at full supplies took the same time (M5): the operating point
+   needed dynamic gmin stepping (4,183 iterations), and the ramp's marks
+   in `tb/channel.sp` (about 1,000 time points) remain whether the
+   supplies ramp or not. The deck keeps the ramp, as every other channel
+   deck does.
