@@ -15,10 +15,12 @@ core (the CSA's OTA, its feedback network and the DECC's storage pair) is
 drawn in KLayout and simulated from its extracted layout in every bench
 that holds it (section 2.5). In the last whole CI run (section 5) the whole
 channel with its logic trimmed a 20 fF mismatch at the four corners and in
-six mismatch samples on the drawn core, and every locked row that has a
-bench was met. The model of errors and noise is not built, so the model's
-row, its fault and the figures not yet met stand in `signoff/pending`, each
-with its reason.
+six mismatch samples on the drawn core, and 23 of the 24 locked rows were
+met, the model's agreement with the transistors among them (section 2.6).
+The trim residual, judged at the mean plus 3 sigma of its six samples,
+misses its limit (1.11 steps against one), and it and every other figure
+not yet met stand in `signoff/pending`, each with its reason. The datasheet
+is `doc/datasheet.md`.
 
 ## 1. Block diagram
 
@@ -60,71 +62,67 @@ in Icarus through d_cosim (`tb/leycal_ctrl_cosim.sv`).
 
 ### 2.1 Rows
 
-The table is taken from a whole sign-off run of this design, `.ci/run` on a
-clean clone of main at commit 5b75261 (`signoff run signoff/leycal.toml`,
-its `spec/values.csv`), at the corners tt, ss_cold (3.0 V, -40 C), ss_hot
-(3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and written by
-`scripts/results_table.py` with `--schematic-at 777e8c4`. The run ended
-SIGNOFF OPEN with 23 of 24 rows met, the model's row being the one missing. The
-benches that hold the CSA core (chain, decc, linearity, settle, noise,
-csa_loop and tap) simulate csa_ota, csa_fb and decc_sw from their extracted
-layouts and the rest of the channel from its schematics; signoff's own row
-lines call these figures "met on the schematic", because part of each
-netlist is schematic, and the source column says which. In brackets after
-each such figure is the same row's figure on the schematic core, from the
-CI run at 813a0c7 as section 2.1 gave it at 777e8c4: that core carried
-estimated wire loads, Cf at 9.08 um and the storage pair at 9.185 um
-(section 2.5), and its chain had no start or strobe marks. DNL comes from
-the schematic string by its DC bench. The margin is the worst corner's
-distance from the limit, as a share of the limit. The logic and flow rows
-have no corner.
+The table below is taken from the last whole sign-off run of this design,
+`.ci/run` on a clean clone of main at commit 473f0fe (`signoff run
+signoff/leycal.toml`, its `spec/values.csv`), and written by
+`scripts/results_table.py --short`. It gives each row's worst figure over
+the corners tt, ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot
+(3.6 V, 85 C), or over the six mismatch samples at tt for the rows with
+samples, and the worst figure's distance from the limit as a share of the
+limit. The datasheet (`doc/datasheet.md`, section 4) gives every row at
+every corner and in every sample, from the same run and by
+`scripts/datasheet.py`. The run ended SIGNOFF OPEN with 23 of 24 rows met:
+the trim residual, judged at the mean plus 3 sigma of its six samples,
+gives 1.11 steps against one step (pending, R32). The benches that hold the
+CSA core (chain, decc, linearity, settle, noise, csa_loop, tap and model)
+simulate csa_ota, csa_fb and decc_sw from their extracted layouts and the
+rest of the channel from its schematics; signoff's own row lines call these
+figures "met on the schematic", because part of each netlist is schematic,
+and the source column says which. The logic and flow rows have no corner.
 
-| row | figure | limit | tt | ss_cold | ss_hot | ff_hot | margin | source |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | chain.residual_ff | <= 0.5 fF | 0.0102 (0.0046) |  |  |  | 98 % | drawn core extracted, rest schematic |
-| function | chain.residual_ff | <= 0.5 fF | 0.0102 (0.0046) | 0.0667 (0.044) | 0.0592 (0.037) | 0.004 (0.016) | 87 % | drawn core extracted, rest schematic |
-| current | chain.i_analog_ua | <= 360 uA | 164.8 (164.3) |  |  |  | 54 % | drawn core extracted, rest schematic |
-| decc_step | decc.step_ff | 0.2 to 0.5 fF | 0.25 (0.25) | 0.269 (0.27) | 0.269 (0.27) | 0.23 (0.23) | 15 % | drawn core extracted, rest schematic |
-| decc_range | decc.range_ff | >= 100 fF | 127.7 (127.8) | 137.7 (137.9) | 137.7 (137.9) | 117.4 (117.4) | 17 % | drawn core extracted, rest schematic |
-| decc_dnl | dnl.dnl_lsb | <= 0.5 LSB | 3.2e-06 | 3.3e-06 | 1.8e-05 | 2.9e-05 | 100 % | schematic |
-| nonlinearity | linearity.nl_pct_fs | <= 0.2 % | 0.0426 (0.043) | 0.0317 (0.031) | 0.0709 (0.065) | 0.0547 (0.054) | 65 % | drawn core extracted, rest schematic |
-| csa_settling | settle.t_us | <= 4 us | 0.995 (0.931) | 1.22 (1.17) | 1.27 (1.22) | 0.772 (0.696) | 68 % | drawn core extracted, rest schematic |
-| noise | noise.in_af_rthz | <= 0.5 aF/rtHz | 0.287 (0.287) | 0.257 (0.257) | 0.319 (0.319) | 0.311 (0.311) | 36 % | drawn core extracted, rest schematic |
-| csa_phase_margin | csa_loop.pm_deg | >= 60 deg | 86.9 (86.8) | 87 (86.9) | 85.9 (85.8) | 86.9 (86.8) | 43 % | drawn core extracted, rest schematic |
-| csa_cm_phase_margin | csa_loop.cm_pm_deg | >= 45 deg | 81 (79.5) | 81.3 (80) | 81.3 (80.1) | 80.5 (78.9) | 79 % | drawn core extracted, rest schematic |
-| pga_phase_margin | pga_loop.pm_deg | >= 60 deg | 77.2 | 78.6 | 77 | 75.6 | 26 % | schematic |
-| pga_cm_phase_margin | pga_loop.cm_pm_deg | >= 45 deg | 74.1 | 73.4 | 73.7 | 74.9 | 63 % | schematic |
-| bias_startup | bias.start_us | <= 20 us | 0 | 0 | 0 | 0 | 100 % | schematic |
-| model_agreement | model.slope_err_pct | <= 3 % | pending | pending | pending | pending |  | pending |
-| logic_bench | logic.failures | <= 0  | 0 |  |  |  |  | RTL |
-| logic_reset | logic.unknown_outputs | <= 0  | 0 |  |  |  |  | RTL |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 229.4 |  |  |  |  | routed logic |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.192 |  |  |  |  | routed logic |
-| flow_route | flow.route_violations | <= 0  | 0 |  |  |  |  | routed logic |
-| flow_drc | flow.drc_errors | <= 0  | 0 |  |  |  |  | routed logic |
-| decc_tap_settling | tap.t_us | <= 3.2 us | 1.28 (1.28) | 3.15 (3.16) | 1.64 (1.65) | 0.962 (0.967) | 1 % | drawn core extracted, rest schematic |
+| row | limit | worst | where | margin | source |
+|---|---|---|---|---|---|
+| function_tt | <= 0.5 fF | 0.0102 | tt | 98 % | drawn core extracted, rest schematic |
+| function | <= 0.5 fF | 0.0667 | ss_cold | 87 % | drawn core extracted, rest schematic |
+| current | <= 360 uA | 164.8 | tt | 54 % | drawn core extracted, rest schematic |
+| trim_residual | <= 1 steps | 1.11 | tt, 3sigma of 6 samples | -11 % | drawn core extracted, rest schematic |
+| decc_step | 0.2 to 0.5 fF | 0.23 | ff_hot | 15 % | drawn core extracted, rest schematic |
+| decc_range | >= 100 fF | 117.4 | ff_hot | 17 % | drawn core extracted, rest schematic |
+| decc_dnl | <= 0.5 LSB | 2.9e-05 | ff_hot | 100 % | schematic |
+| decc_dnl_mismatch | <= 0.5 LSB | 0.0342 | tt sample 4 | 93 % | schematic |
+| nonlinearity | <= 0.2 % | 0.0709 | ss_hot | 65 % | drawn core extracted, rest schematic |
+| csa_settling | <= 4 us | 1.27 | ss_hot | 68 % | drawn core extracted, rest schematic |
+| noise | <= 0.5 aF/rtHz | 0.319 | ss_hot | 36 % | drawn core extracted, rest schematic |
+| dynamic_range (stretch) | >= 66 dB | 72.5 | ss_hot | 10 % | model, against a transient with the drawn core extracted |
+| decc_inl (stretch) | <= 1 LSB | 0.0089 | ff_hot | 99 % | model, against a transient with the drawn core extracted |
+| csa_phase_margin | >= 60 deg | 85.9 | ss_hot | 43 % | drawn core extracted, rest schematic |
+| csa_cm_phase_margin | >= 45 deg | 80.5 | ff_hot | 79 % | drawn core extracted, rest schematic |
+| pga_phase_margin | >= 60 deg | 75.6 | ff_hot | 26 % | schematic |
+| pga_cm_phase_margin | >= 45 deg | 73.4 | ss_cold | 63 % | schematic |
+| bias_startup | <= 20 us | 0 | tt | 100 % | schematic |
+| model_agreement | <= 3 % | 0.537 | ff_hot | 82 % | model, against a transient with the drawn core extracted |
+| logic_bench | <= 0  | 0 | tt |  | RTL |
+| logic_reset | <= 0  | 0 | tt |  | RTL |
+| flow_setup | >= 0 ns | 229.4 | tt |  | routed logic |
+| flow_hold | >= 0 ns | 0.192 | tt |  | routed logic |
+| flow_route | <= 0  | 0 | tt |  | routed logic |
+| flow_drc | <= 0  | 0 | tt |  | routed logic |
+| decc_tap_settling | <= 3.2 us | 3.15 | ss_cold | 1 % | drawn core extracted, rest schematic |
 
-The rows with samples were met in each of the six mismatch samples at tt, as
-listed below. On the extracted netlists the devices are numbered otherwise,
-so a seed draws other mismatch than on the schematic, and a sample's figure
-is not the same sample's schematic figure in brackets.
-
-| row | figure | limit | 1 | 2 | 3 | 4 | 5 | 6 | margin |
-|---|---|---|---|---|---|---|---|---|---|
-| trim_residual | chain.residual_steps | <= 1 steps | 0.164 (0.15) | 0.482 (0.27) | 0.744 (0.815) | 0.437 (0.181) | 0.0502 (0.388) | 0.36 (0.434) | 26 % |
-| decc_dnl_mismatch | dnl.dnl_lsb | <= 0.5 LSB | 0.0294 | 0.0296 | 0.0324 | 0.0342 | 0.027 | 0.0301 | 93 % |
-
-Five rows keep less than the 30 % margin aimed for. The DECC step and range
-follow the MIM corner (the storage pair is 10 % larger at ss_cold and ss_hot
-and 10 % smaller at ff_hot), and the pair stays 2 x 128 fF so that the step
-stays 0.25 fF (design review, C6). The trim residual of the worst sample is
-set by its gain-0 read, which carries the PGA's own offset (design notes,
-entry 8.6). The PGA's phase margin is least at ff_hot. The tap settles from
-code 0 into 513 in 3.15 us at ss_cold against 3.2 us (design notes, entry
-8.8). The drawn core moved no row by more than its schematic spread: the
-settling time rose by 0.05 to 0.08 us with the extracted wiring, the CSA's
-common-mode margin rose by 1.2 to 1.6 deg, and the DECC step and range
-follow the storage pair, now drawn at 9.16 um instead of 9.185 um.
+Five met rows keep less than the 30 % margin aimed for. The DECC step and
+range follow the MIM corner (the storage pair is 10 % larger at ss_cold and
+ss_hot and 10 % smaller at ff_hot), and the pair stays 2 x 128 fF so that
+the step stays 0.25 fF (design review, C6). The PGA's phase margin is least
+at ff_hot. The tap settles from code 0 into 513 in 3.15 us at ss_cold
+against 3.2 us (design notes, entry 8.8). The dynamic range, a stretch row,
+is 72.5 dB at ss_hot against 66 dB. The six samples' residuals are 0.164,
+0.482, 0.744, 0.437, 0.050 and 0.360 steps, each worse at gain code 0,
+whose read carries an offset that appears after the gain pin leaves code
+31 (design review, R32 and R33). On the schematic core (CI run at 813a0c7,
+README at 4643c7b, section 2.1) no row moved by more than its spread over
+the corners: the settling time rose by 0.05 to 0.08 us with the extracted
+wiring, the CSA's common-mode margin by 1.2 to 1.6 deg, and the DECC step
+and range follow the storage pair, drawn at 9.16 um instead of 9.185 um.
 
 ### 2.2 Definitions
 
@@ -148,10 +146,12 @@ transient.
 
 The output noise density behind the noise figure is plotted below, before
 and after the CDS weight 4 sin^2(pi f T) with T = 3.75 us, from the noise bench
-of the first cut's CI run at tt. The plot is written by `scripts/plot_noise.py`,
-which needs matplotlib (not installed by `make setup`).
+of the CI run at 473f0fe at tt (drawn core extracted). The plot is written by
+`scripts/plot_noise.py`, which needs matplotlib (not installed by `make
+setup`, and not used by CI); the datasheet's other plots are written the
+same way from the same run.
 
-![Output noise density at gain code 31, tt, schematic](doc/noise_psd.png)
+![Output noise density at gain code 31, noise bench of the CI run at 473f0fe, tt](doc/noise_cds.png)
 
 ### 2.3 Other figures
 
@@ -289,6 +289,47 @@ in every run. The leaves are shown below, as written by `make layout-png`.
 
 ![decc_sw](doc/layout_decc_sw.png)
 
+### 2.6 Model of errors and noise
+
+`leycal/model.py` writes the channel as its equations: the transfer
+Vod = G(kg) ((VEXC - dVcm) dC + VEXC Ceq(k)) / Cf, with Ceq(k) from the
+string's tap voltages through the tree as the channel wires it and the
+storage pair, G(kg) from the PGA's capacitors, and dVcm the step of the
+inputs' common mode where the cancel capacitors (MIM, following the MIM
+corner) differ from the sensor (design notes, entry 11.2); the noise as the
+root sum of the kT/C of every sampled capacitor, the CSA and PGA OTA noise
+from `.noise` folded with CDS, the reset leak and the comparator's noise;
+and the power-up search as the logic runs it (three settle periods, one bit
+a period, the vote of three on bit 0 and the retest of a bound), over
+10,000 seeded mismatches across the DECC's range with the compare noise and
+the comparator's offset. The command bench `model` (`leycal/model_bench.py`)
+runs it at each corner: it reads Cf, the storage pair and the cancel
+capacitors from the extracted netlists and the PGA's capacitors from
+pga_sw, and simulates the DC operating point of decc_dac, the channel's
+`.noise` in the transfer phase and a 6.4-period transient of the transfer,
+whose slopes it compares with the model's. The CI run at 473f0fe gave the
+figures below.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| slope error, worst of the three (row model_agreement, <= 3 %) | 0.41 % | 0.37 % | 0.32 % | 0.54 % |
+| gain code 31, model / transistors (mV/fF) | 159.95 / 159.29 | 148.13 / 147.69 | 148.08 / 147.60 | 174.23 / 173.30 |
+| gain code 0, model / transistors (mV/fF) | 20.04 / 19.96 | 18.59 / 18.53 | 18.58 / 18.52 | 21.79 / 21.68 |
+| code 511 to 513, model / transistors (mV per code) | 39.95 / 39.83 | 39.93 / 39.78 | 39.93 / 39.80 | 39.97 / 39.86 |
+| noise (aF/rtHz) | 0.287 | 0.257 | 0.319 | 0.309 |
+| dynamic range, 1 kHz, +-60 fF (stretch, >= 66 dB) | 73.4 dB | 74.4 dB | 72.5 dB | 72.7 dB |
+| INL (stretch, <= 1 LSB) | 0.0008 | 0.0008 | 0.0049 | 0.0089 |
+| searches more than one step off | 0.12 % | 0.02 % | 0.13 % | 0.39 % |
+| residual, 99th percentile (steps) | 0.86 | 0.78 | 0.86 | 0.91 |
+| transient: iterations, CPU (min) | 19,907, 11.5 | 19,930, 11.2 | 18,890, 11.2 | 19,308, 10.7 |
+
+The model's population runs at gain code 31 and does not carry the offset
+that appears at gain code 0 after the gain pin leaves code 31 (R32, R33),
+which sets the chain's trim residual; the next change of the channel adds
+it. The planted string fault moves the model's figures as listed in the
+design notes (entry 11.4, `make model-fault`). The datasheet gives the
+noise budget term by term, the DECC transfer and the residual distribution.
+
 ## 3. Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine,
@@ -378,16 +419,18 @@ with the supply ramp marked every 25 ns and every 10 ns from 3 to 7 us
 (where the bias cell starts), every code edge marked every 0.2 ns for 4 ns,
 and both STB edges marked every 0.25 ns, for 8 ns from the rise and 5 ns
 from the fall (design notes, sections 8 and 10). The counts below come from
-the chain runs' own counters in the CI run of section 2 (`run.log` of each
-run, the counts at 12, 20, 68, 76 and 188 us), where eight chain runs shared
-the 8 cores for their first 38 min (one thread a run).
+the chain runs' own counters in the CI run of section 2 at 473f0fe
+(`run.log` of each run, the counts at 12, 20, 68, 76 and 188 us), where
+eight chain runs shared the 8 cores for their first 32 min (one thread a
+run). The iterations and points equal those of the run at 5b75261; the
+seconds are this run's.
 
 | part of the chain | span | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| supply ramp, VEXC after AVDD | 0 to 12 us | 8,235 iterations, 3,753 points, 297 s | 8,540 iterations, 3,753 points, 305 s | 8,178 iterations, 3,758 points, 294 s | 7,970 iterations, 3,749 points, 290 s |
-| reset hold | 12 to 20 us | 359 iterations, 174 points, 11 s | 369 iterations, 176 points, 13 s | 365 iterations, 171 points, 11 s | 355 iterations, 170 points, 11 s |
-| search period 6 | 8 us | 2,449 iterations, 767 points, 93 s | 2,486 iterations, 764 points, 90 s | 2,423 iterations, 756 points, 86 s | 2,456 iterations, 765 points, 98 s |
-| whole chain | 188 us | 57,495 iterations, 19,403 points, 2,055 s | 58,472 iterations, 19,492 points, 2,068 s | 58,000 iterations, 19,577 points, 2,061 s | 57,560 iterations, 19,490 points, 2,080 s |
+| supply ramp, VEXC after AVDD | 0 to 12 us | 8,235 iterations, 3,753 points, 271 s | 8,540 iterations, 3,753 points, 275 s | 8,178 iterations, 3,758 points, 260 s | 7,970 iterations, 3,749 points, 263 s |
+| reset hold | 12 to 20 us | 359 iterations, 174 points, 10 s | 369 iterations, 176 points, 12 s | 365 iterations, 171 points, 10 s | 355 iterations, 170 points, 11 s |
+| search period 6 | 8 us | 2,449 iterations, 767 points, 61 s | 2,486 iterations, 764 points, 71 s | 2,423 iterations, 756 points, 66 s | 2,456 iterations, 765 points, 69 s |
+| whole chain | 188 us | 57,495 iterations, 19,403 points, 1,887 s | 58,472 iterations, 19,492 points, 1,988 s | 58,000 iterations, 19,577 points, 1,923 s | 57,560 iterations, 19,490 points, 1,918 s |
 
 The drawn core itself does not raise the cost of a period. With the marks
 of the CI run at 813a0c7 (no strobe marks), period 6 at tt took 2,006
@@ -398,7 +441,8 @@ needed (design notes, entries 10.8 to 10.10), add about 445 iterations and
 200 points a period (2,449 against 2,004), and the start marks about 3,300
 iterations to the ramp (8,235 against 4,950 at 813a0c7). No schematic run of the chain
 with the strobe marks was made. A search period thus costs 2,449 iterations
-and 93 s at tt in CI (38 ms an iteration with eight runs on the machine),
+and 61 s at tt in CI at 473f0fe (25 ms an iteration with eight runs on the
+machine; 93 s at 5b75261 on a machine slower per iteration),
 against the aim of 40 s on one quiet thread, which stays in
 `signoff/pending` after three recorded attempts (design notes, entry 8.4).
 Where a period's points came from was measured in period 6 at tt on the
@@ -421,87 +465,100 @@ edges set the period.
 
 ### 5.2 Ledger of the CI run
 
-The CI run of section 2 (commit 5b75261, on the drawn core) took 3,930 s
-(66 min) for its test command on 8 cores, with nothing else running on the
-machine. Its ngspice runs are listed below in the order they started, with
-their start and end in minutes from the first ngspice run, as written by
-`scripts/ledger.py` from the run's folders. The chain runs are 23.5 CDS
-periods each (20 us of ramp and reset hold, then 21 periods), decc 10.4,
-settle and linearity 9.5. The tap bench carries the DECC for 6 us from an
+The CI run of section 2 (commit 473f0fe, on the drawn core) took 4,613 s
+(77 min) for its test command on 8 cores, with nothing else running on the
+machine (AMD EPYC at 2.45 GHz, 32 MB of last-level cache). Its ngspice runs
+are listed below in the order they started, with their start and end in
+minutes from the first ngspice run, as written by `scripts/ledger.py` from
+the run's folders. The chain runs are 23.5 CDS periods each (20 us of ramp
+and reset hold, then 21 periods), decc 10.4, settle and linearity 9.5, and
+the model's transient 6.4. The tap bench carries the DECC for 6 us from an
 operating point, and the dnl bench for one operating point. The CPU minutes
 are ngspice's own total analysis time.
 
 | bench | run | periods | start (min) | end (min) | wall (min) | CPU (min) | iterations | points |
 |---|---|---|---|---|---|---|---|---|
-| chain | ff_hot | 23.5 | 0.0 | 34.8 | 34.8 | 34.7 | 57,560 | 19,490 |
-| chain | ss_cold | 23.5 | 0.0 | 34.6 | 34.6 | 34.5 | 58,472 | 19,492 |
-| chain | tt_sample_2 | 23.5 | 0.0 | 36.0 | 36.0 | 35.9 | 58,115 | 19,459 |
-| chain | ss_hot | 23.5 | 0.0 | 34.4 | 34.4 | 34.4 | 58,000 | 19,577 |
-| chain | tt | 23.5 | 0.0 | 34.4 | 34.4 | 34.2 | 57,495 | 19,403 |
-| chain | tt_sample_3 | 23.5 | 0.0 | 35.0 | 35.0 | 34.9 | 58,027 | 19,469 |
-| chain | tt_sample_1 | 23.5 | 0.0 | 35.8 | 35.8 | 35.7 | 58,336 | 19,496 |
-| chain | tt_sample_4 | 23.5 | 0.0 | 35.3 | 35.3 | 35.2 | 57,904 | 19,459 |
-| chain | tt_sample_5 | 23.5 | 34.4 | 64.4 | 30.0 | 29.9 | 58,183 | 19,506 |
-| chain | tt_sample_6 | 23.5 | 34.5 | 63.1 | 28.6 | 28.6 | 57,938 | 19,480 |
-| decc | tt | 10.4 | 34.6 | 47.6 | 13.0 | 12.9 | 26,199 | 9,027 |
-| decc | ss_cold | 10.4 | 34.8 | 47.2 | 12.4 | 12.3 | 25,991 | 8,951 |
-| decc | ss_hot | 10.4 | 35.0 | 47.0 | 11.9 | 11.8 | 24,641 | 8,764 |
-| decc | ff_hot | 10.4 | 35.3 | 47.9 | 12.6 | 12.5 | 25,267 | 8,928 |
-| dnl | tt | 0 | 35.8 | 35.9 | 0.1 | 0.0 |  |  |
-| dnl | ss_cold | 0 | 35.9 | 36.0 | 0.1 | 0.0 |  |  |
-| dnl | ss_hot | 0 | 36.0 | 36.1 | 0.1 | 0.0 |  |  |
-| dnl | ff_hot | 0 | 36.0 | 36.1 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_1 | 0 | 36.1 | 36.2 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_2 | 0 | 36.1 | 36.2 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_3 | 0 | 36.2 | 36.3 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_4 | 0 | 36.2 | 36.3 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_5 | 0 | 36.3 | 36.4 | 0.1 | 0.0 |  |  |
-| dnl | tt_sample_6 | 0 | 36.3 | 36.4 | 0.1 | 0.0 |  |  |
-| linearity | tt | 9.5 | 36.4 | 49.3 | 12.9 | 12.8 | 24,956 | 8,355 |
-| linearity | ss_cold | 9.5 | 36.4 | 48.3 | 11.9 | 11.8 | 24,101 | 8,169 |
-| linearity | ss_hot | 9.5 | 47.0 | 58.3 | 11.3 | 11.3 | 22,974 | 8,080 |
-| linearity | ff_hot | 9.5 | 47.2 | 58.4 | 11.2 | 11.1 | 23,782 | 8,228 |
-| settle | tt | 9.5 | 47.6 | 58.1 | 10.5 | 10.4 | 21,149 | 6,712 |
-| settle | ss_cold | 9.5 | 47.9 | 58.4 | 10.5 | 10.5 | 21,118 | 6,680 |
-| settle | ss_hot | 9.5 | 48.3 | 58.5 | 10.2 | 10.1 | 19,867 | 6,380 |
-| settle | ff_hot | 9.5 | 49.3 | 59.0 | 9.7 | 9.6 | 20,581 | 6,660 |
-| noise | tt |  | 58.1 | 58.1 | 0.0 |  |  |  |
-| noise | ss_cold |  | 58.2 | 58.2 | 0.1 |  |  |  |
-| noise | ss_hot |  | 58.3 | 58.3 | 0.0 |  |  |  |
-| noise | ff_hot |  | 58.3 | 58.4 | 0.0 |  |  |  |
-| csa_loop | tt |  | 58.3 | 58.5 | 0.1 |  |  |  |
-| csa_loop | ss_cold |  | 58.4 | 58.5 | 0.1 |  |  |  |
-| csa_loop | ss_hot |  | 58.4 | 58.5 | 0.1 |  |  |  |
-| csa_loop | ff_hot |  | 58.4 | 58.6 | 0.1 |  |  |  |
-| pga_loop | tt |  | 58.5 | 58.6 | 0.1 |  |  |  |
-| pga_loop | ss_cold |  | 58.5 | 59.1 | 0.6 |  |  |  |
-| pga_loop | ss_hot |  | 58.5 | 58.6 | 0.1 |  |  |  |
-| pga_loop | ff_hot |  | 58.5 | 58.7 | 0.2 |  |  |  |
-| bias | tt |  | 58.6 | 58.6 | 0.0 |  |  |  |
-| bias | ss_cold |  | 58.6 | 58.6 | 0.0 |  |  |  |
-| bias | ss_hot |  | 58.6 | 58.6 | 0.0 |  |  |  |
-| bias | ff_hot |  | 58.6 | 58.7 | 0.0 |  |  |  |
-| tap | tt | 0 | 58.7 | 62.6 | 4.0 | 3.9 | 3,718 | 1,459 |
-| tap | ss_cold | 0 | 58.7 | 62.6 | 3.9 | 3.8 | 3,629 | 1,438 |
-| tap | ss_hot | 0 | 58.8 | 62.8 | 4.0 | 3.9 | 3,621 | 1,425 |
-| tap | ff_hot | 0 | 59.0 | 62.5 | 3.5 | 3.5 | 3,652 | 1,451 |
+| chain | ss_hot | 23.5 | 0.0 | 32.2 | 32.2 | 32.1 | 58,000 | 19,577 |
+| chain | ff_hot | 23.5 | 0.0 | 32.1 | 32.1 | 32.0 | 57,560 | 19,490 |
+| chain | tt_sample_2 | 23.5 | 0.0 | 34.5 | 34.5 | 34.4 | 58,115 | 19,459 |
+| chain | tt_sample_3 | 23.5 | 0.0 | 32.5 | 32.5 | 32.4 | 58,027 | 19,469 |
+| chain | tt_sample_4 | 23.5 | 0.0 | 32.4 | 32.4 | 32.3 | 57,904 | 19,459 |
+| chain | tt | 23.5 | 0.0 | 31.5 | 31.5 | 31.5 | 57,495 | 19,403 |
+| chain | tt_sample_1 | 23.5 | 0.0 | 34.2 | 34.2 | 34.1 | 58,336 | 19,496 |
+| chain | ss_cold | 23.5 | 0.0 | 33.2 | 33.2 | 33.1 | 58,472 | 19,492 |
+| chain | tt_sample_5 | 23.5 | 31.6 | 68.9 | 37.4 | 37.3 | 58,183 | 19,506 |
+| chain | tt_sample_6 | 23.5 | 32.1 | 71.1 | 39.0 | 38.9 | 57,938 | 19,480 |
+| decc | tt | 10.4 | 32.2 | 51.1 | 18.9 | 18.8 | 26,199 | 9,027 |
+| decc | ss_cold | 10.4 | 32.4 | 49.4 | 17.1 | 16.9 | 25,991 | 8,951 |
+| decc | ss_hot | 10.4 | 32.5 | 49.0 | 16.4 | 16.3 | 24,641 | 8,764 |
+| decc | ff_hot | 10.4 | 33.2 | 50.1 | 16.8 | 16.7 | 25,267 | 8,928 |
+| dnl | tt | 0 | 34.2 | 34.3 | 0.1 | 0.0 |  |  |
+| dnl | ss_cold | 0 | 34.3 | 34.4 | 0.1 | 0.0 |  |  |
+| dnl | ss_hot | 0 | 34.4 | 34.5 | 0.1 | 0.0 |  |  |
+| dnl | ff_hot | 0 | 34.5 | 34.6 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_1 | 0 | 34.6 | 34.7 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_2 | 0 | 34.6 | 34.8 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_3 | 0 | 34.7 | 34.8 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_4 | 0 | 34.8 | 34.9 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_5 | 0 | 34.8 | 34.9 | 0.1 | 0.0 |  |  |
+| dnl | tt_sample_6 | 0 | 34.9 | 35.0 | 0.1 | 0.0 |  |  |
+| linearity | tt | 9.5 | 35.0 | 51.3 | 16.4 | 16.2 | 24,956 | 8,355 |
+| linearity | ss_cold | 9.5 | 35.0 | 51.3 | 16.3 | 16.2 | 24,101 | 8,169 |
+| linearity | ss_hot | 9.5 | 49.0 | 63.6 | 14.6 | 14.5 | 22,974 | 8,080 |
+| linearity | ff_hot | 9.5 | 49.5 | 65.1 | 15.6 | 15.5 | 23,782 | 8,228 |
+| settle | tt | 9.5 | 50.1 | 64.1 | 14.1 | 14.0 | 21,149 | 6,712 |
+| settle | ss_cold | 9.5 | 51.1 | 64.9 | 13.8 | 13.7 | 21,118 | 6,680 |
+| settle | ss_hot | 9.5 | 51.3 | 64.2 | 12.9 | 12.8 | 19,867 | 6,380 |
+| settle | ff_hot | 9.5 | 51.4 | 65.0 | 13.7 | 13.6 | 20,581 | 6,660 |
+| noise | tt |  | 63.6 | 63.7 | 0.0 |  |  |  |
+| noise | ss_cold |  | 63.7 | 63.8 | 0.1 |  |  |  |
+| noise | ss_hot |  | 63.8 | 63.9 | 0.0 |  |  |  |
+| noise | ff_hot |  | 63.9 | 64.0 | 0.0 |  |  |  |
+| model | tt | 6.4 | 64.0 | 75.7 | 11.7 | 11.5 | 19,907 | 7,361 |
+| model | ss_cold | 6.4 | 64.2 | 75.6 | 11.5 | 11.2 | 19,930 | 7,312 |
+| model | ss_hot | 6.4 | 64.3 | 75.7 | 11.5 | 11.2 | 18,890 | 7,146 |
+| model | ff_hot | 6.4 | 64.9 | 75.9 | 11.0 | 10.7 | 19,308 | 7,336 |
+| csa_loop | tt |  | 65.1 | 65.2 | 0.1 |  |  |  |
+| csa_loop | ss_cold |  | 65.1 | 65.2 | 0.1 |  |  |  |
+| csa_loop | ss_hot |  | 65.2 | 65.3 | 0.1 |  |  |  |
+| csa_loop | ff_hot |  | 65.2 | 65.3 | 0.1 |  |  |  |
+| pga_loop | tt |  | 65.3 | 65.4 | 0.1 |  |  |  |
+| pga_loop | ss_cold |  | 65.3 | 65.9 | 0.5 |  |  |  |
+| pga_loop | ss_hot |  | 65.4 | 65.5 | 0.1 |  |  |  |
+| pga_loop | ff_hot |  | 65.5 | 65.6 | 0.1 |  |  |  |
+| bias | tt |  | 65.6 | 65.6 | 0.0 |  |  |  |
+| bias | ss_cold |  | 65.6 | 65.7 | 0.0 |  |  |  |
+| bias | ss_hot |  | 65.7 | 65.7 | 0.0 |  |  |  |
+| bias | ff_hot |  | 65.7 | 65.7 | 0.0 |  |  |  |
+| logic | tt |  | 65.7 | 65.8 | 0.1 |  |  |  |
+| flow | tt |  | 65.8 | 68.8 | 3.0 |  |  |  |
+| tap | tt | 0 | 65.9 | 70.4 | 4.6 | 4.5 | 3,718 | 1,459 |
+| tap | ss_cold | 0 | 68.8 | 73.2 | 4.4 | 4.3 | 3,629 | 1,438 |
+| tap | ss_hot | 0 | 68.9 | 73.3 | 4.4 | 4.3 | 3,621 | 1,425 |
+| tap | ff_hot | 0 | 70.5 | 74.3 | 3.8 | 3.7 | 3,652 | 1,451 |
 
-runs: 52, span 64.4 min, 495 core-minutes of wall time
+runs: 58, span 75.9 min, 594 core-minutes of wall time
 
 signoff starts its runs in the order of the rows that need them, so the ten
 chain runs start first and run in two waves, eight at once and then the last
-two samples beside decc, linearity and settle. The chains set CI's wall
-time. The ngspice runs add up to 495 core-minutes of wall time (the sum of
-each run's wall time, one thread each): chain 343, decc 50, linearity 47,
-settle 41, tap 15 and the short benches 2. The flow adds about 7 min on 4
-cores. Against the run at 813a0c7 on the schematic core (55 min, 415
-core-minutes) the chain costs 35 min a run in the first wave against 26,
-because its strobe and start marks raise a run from about 45,000 to 58,000
-iterations (section 5.1), and the decc and linearity runs carry the start
-marks too (about 5,000 iterations each). CI thus stays within its 75 min
-aim but above the architecture's 55 min. A 2-core machine would need about
-250 min for the same runs, beyond CI's 120 min, which `signoff/pending`
-lists.
+two samples beside decc, linearity and settle. The ngspice runs add up to
+594 core-minutes of wall time (the sum of each run's wall time, one thread
+each): chain 339, decc 69, linearity 63, settle 55, model 46, tap 17, the
+flow 3 and the short benches 2. The model bench's four runs
+start at 64 min, when the rows that the specification lists before its
+own have taken their slots, and the run ends at 75.9 min, 4.8 min after the
+second wave of chains (71.1 min): CI's wall time is now set by the whole
+work on 8 cores (594 / 8 = 74 min), not by the chains alone. The second
+wave of chains ran 37 to 39 min against 31.5 to 34.5 min in the first,
+and decc, linearity and settle 13 to 19 min against 10 to 13 min in the
+run at 5b75261, because every core was busy until the end. The chains'
+iteration counts are the same as in the run at 5b75261 (57,495 at tt),
+whose machine was slower per iteration in the search (93 s a period at tt
+there, 61 s here) and whose CI took 66 min without the model. The run thus
+stays within CI's 120 min on this machine but above the architecture's ledger of
+55 min and the specification's aim of 30 min, which `signoff/pending` lists
+(`ci_wall_time`, `ci_two_cores`). On a slower machine of the same kind the
+same runs would take about 137 min or more (design notes, entry 11.5).
 
 The decc, linearity and settle benches print their own counts
 (`start_iter_per_us` and `start_points_per_us` from 0 to their first stored

@@ -866,6 +866,7 @@ behind this section are listed below.
 | M3 | `signoff sim` with one configuration a corner, three at once | ss_cold, ss_hot, ff_hot | slope errors 1.48, 1.46 and 2.36 %, the code slope within 0.37 % |
 | M4 | M2 and M3 read again with the input common-mode step | all four | slope errors 0.41, 0.37, 0.32 and 0.54 % |
 | M5 | M1's transfer deck from an operating point at full supplies | tt | the same cost as the ramp: 945 s, 19,180 transient and 4,183 operating-point iterations |
+| M6 | `make model-fault`: the model bench on a copy with the string fault applied, at 473f0fe | tt | dnl 0.988 LSB at code 701, inl 0.678 LSB, slope error 0.413 % (entry 4) |
 
 1. **VEXC was sampled at the first stored point**, which ngspice places a
    little after 20 us, so the read failed as outside the waveform (M1).
@@ -892,3 +893,61 @@ behind this section are listed below.
    in `tb/channel.sp` (about 1,000 time points) remain whether the
    supplies ramp or not. The deck keeps the ramp, as every other channel
    deck does.
+
+4. **The planted string fault, through the model** (run M6, `make
+   model-fault` at tt on 473f0fe, by hand: the tree copied with
+   `tests/faults/decc_dac_unit_half_width.patch` applied, string unit XR700
+   at half width). Its figures against the same bench in the CI run at
+   473f0fe are listed below. The fault puts a step of about 2 LSB at code
+   701 and bends the transfer's INL to 0.68 LSB, and the search's
+   population loses a little (0.18 % of searches more than one step off,
+   the worst 1.42 steps), because only mismatches near code 701 see it.
+   The model's slopes still agree with the transistors, since the model
+   reads its taps from the same faulty string, and the stretch row
+   decc_inl (at most 1 LSB) stays met; the binding row that catches the
+   fault is decc_dnl on the DC bench (0.988 LSB against 0.5, at every
+   corner), which the sign-off's faults group runs.
+
+   | figure | without the fault | with it |
+   |---|---|---|
+   | dnl_lsb | 3.2e-06 | 0.988 (code 701) |
+   | inl_lsb | 0.00081 | 0.678 |
+   | step_ff, range_ff | 0.2499, 127.69 | 0.2499, 127.82 |
+   | model_code_mv, transistor_code_mv (511 to 513) | 39.949, 39.828 | 39.911, 39.789 |
+   | slope_err_pct | 0.413 | 0.413 |
+   | share_over_one_step_pct | 0.12 | 0.18 |
+   | residual_p99_steps, residual_max_steps | 0.856, 1.24 | 0.842, 1.42 |
+   | noise_af_rthz, dr_db | 0.287, 73.4 | 0.287, 73.4 |
+
+5. **CI's wall time depends on the machine it lands on.** One session ran
+   on a machine of the same kind with a slower processor (2.0 GHz and 8 MB
+   of last-level cache, against 2.45 GHz and 32 MB for the CI run at
+   473f0fe). There a clean-clone CI run of an earlier commit spent 71 ms an
+   iteration in the supply ramp of its chains with eight runs at once (33 ms
+   in the CI run at 473f0fe), and its first wave of chains ran 69 to 76 min
+   (31.5 to 34.5 min at 473f0fe); the tap bench at tt alone took 429 s of
+   CPU for 3,718 iterations (270 s at 473f0fe, under load). Scaled by those
+   counts, the ngspice work of one CI run is about 1,100 core-minutes on
+   that machine, at least 137 min on 8 cores however it is packed, beyond
+   CI's 120 min. That run was cut off by a restart and did not end. The
+   chain's cost per period is the lever (entry 6 below); `ci_wall_time` in
+   the pending list keeps the figure of the last whole run.
+6. **KLU reuses the pivots of the unpowered circuit.** A copy of the chain
+   deck at tt with `.options klu` was run by hand on the slower machine. It
+   stopped with "timestep too small" at 3.64 us, in the bias start, after
+   6,716 iterations in 190 s: 28 ms an iteration, against 71 ms for
+   SPARSE's supply ramp in a CI run on the same machine with eight runs at
+   once. The two did not run under the same load, so the ratio of about 2.5
+   is rough. ngspice's
+   source (src/maths/KLU/klusmp.c and the Newton loop in niiter.c) was read
+   for the cause: KLU factors with the pivot order found at the first time
+   point, where the supplies are at 0 V, and refactors with that order
+   (klu_refactor) until the matrix is exactly singular; it does not reorder
+   when the pivots grow poor as devices turn on. That fits every earlier
+   find: KLU failed the supply ramp of every deck with the string (entries
+   4.3 and 6.4), and it ran decc_dac alone with DC supplies and gave the
+   same results as SPARSE. A chain that ramps on SPARSE and hands its state
+   at full supplies to a KLU run of the periods, or a KLU run that starts
+   from a DC operating point at full supplies, could cut the period's cost
+   by more than half. Neither has been run; the change would be judged on
+   the search's codes at every corner and sample against SPARSE's.
