@@ -12,7 +12,6 @@ Needs matplotlib, which is installed by hand on this machine: `make setup`
 does not install it, and CI draws no plots.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -26,6 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from leycal import measure, post                                    # noqa: E402
 from leycal.measure import MeasureError                             # noqa: E402
+import plotting                                                     # noqa: E402
 
 LAST_PERIOD = max(post.CHAIN_READS.values())
 
@@ -83,17 +83,8 @@ def plot(time, output, searching, periods, codes, run, output_path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folder", help="the chain bench's run folder")
-    parser.add_argument("--run", required=True, help='the run, for the title ("CI run at COMMIT, tt")')
-    parser.add_argument("--output", default="doc/chain_search.png")
-    args = parser.parse_args()
-    try:
-        found = read(args.folder)
-    except MeasureError as error:
-        sys.exit(f"plot_chain: {error}")
-    plot(*found, args.run, args.output)
-    return 0
+    return plotting.folder_plot("plot_chain", __doc__, "the chain bench's run folder", "doc/chain_search.png", read,
+                                lambda found, run, output: plot(*found, run, output))
 
 
 if __name__ == "__main__":

@@ -12,7 +12,6 @@ Needs matplotlib, which is installed by hand on this machine: `make setup`
 does not install it, and CI draws no plots.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -26,6 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from leycal import measure                                          # noqa: E402
 from leycal.measure import MeasureError                             # noqa: E402
+import plotting                                                     # noqa: E402
 
 COLUMNS = ("mismatch_ff", "code", "residual_steps")
 SEARCHES = 10_000
@@ -57,23 +57,12 @@ def plot(table, run, output):
     axis.set_ylabel("searches")
     axis.set_title(f"{residual.size:,} model searches, {over:.2f} % beyond one step\n{run}", fontsize=9)
     axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    plotting.save(figure, output)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folder", help="the model bench's run folder")
-    parser.add_argument("--run", required=True, help='the run, for the title ("CI run at COMMIT, tt")')
-    parser.add_argument("--output", default="doc/search_residuals.png")
-    args = parser.parse_args()
-    try:
-        table = read(args.folder)
-    except MeasureError as error:
-        sys.exit(f"plot_residuals: {error}")
-    plot(table, args.run, args.output)
-    return 0
+    return plotting.folder_plot("plot_residuals", __doc__, "the model bench's run folder", "doc/search_residuals.png", read,
+                                plot)
 
 
 if __name__ == "__main__":

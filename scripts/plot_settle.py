@@ -12,7 +12,6 @@ Needs matplotlib, which is installed by hand on this machine: `make setup`
 does not install it, and CI draws no plots.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -26,6 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from leycal import measure, post                                    # noqa: E402
 from leycal.measure import MeasureError                             # noqa: E402
+import plotting                                                     # noqa: E402
 
 LABELS = {"gain8": "gain 8, 10 fF", "gain1": "gain 1, 60 fF"}
 BEFORE = 0.25e-6
@@ -84,23 +84,12 @@ def plot(found, run, output):
     lower.set_xlabel("time after the PH2 edge, tick 17 (us)")
     lower.legend(fontsize=7, loc="upper right")
     upper.set_title(f"CSA differential output after PH2\n{run}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    plotting.save(figure, output)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folder", help="the settle bench's run folder")
-    parser.add_argument("--run", required=True, help='the run, for the title ("CI run at COMMIT, tt")')
-    parser.add_argument("--output", default="doc/csa_settling.png")
-    args = parser.parse_args()
-    try:
-        found = cases(args.folder)
-    except MeasureError as error:
-        sys.exit(f"plot_settle: {error}")
-    plot(found, args.run, args.output)
-    return 0
+    return plotting.folder_plot("plot_settle", __doc__, "the settle bench's run folder", "doc/csa_settling.png", cases,
+                                plot)
 
 
 if __name__ == "__main__":

@@ -560,17 +560,21 @@ stays within CI's 120 min on this machine but above the architecture's ledger of
 (`ci_wall_time`, `ci_two_cores`). On a slower machine of the same kind the
 same runs would take about 137 min or more (design notes, entry 11.5).
 
-The decc, linearity and settle benches print their own counts
+The decc, linearity, settle and model benches print their own counts
 (`start_iter_per_us` and `start_points_per_us` from 0 to their first stored
 point, then `iter_per_us`, `points_per_us` and `cpu_s_per_us`). The run gave
 the figures below, per simulated microsecond after the first stored point
-(decc from 20 us, linearity from 30 us, settle from 36 us).
+(decc and model from 20 us, linearity from 30 us, settle from 36 us). The
+model's transient cost 539, 554, 530 and 518 iterations per microsecond
+before 20 us (tt, ss_cold, ss_hot, ff_hot), in its supply ramp and first
+period.
 
 | bench | reltol | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | decc | 1e-3, code edges marked | 279 iterations, 82 points | 271, 80 | 256, 78 | 269, 80 |
 | linearity | 1e-3, code set at 12 us | 278 iterations, 74 points | 257, 71 | 242, 69 | 262, 72 |
 | settle | 1e-4 | 270 iterations, 85 points | 261, 83 | 252, 80 | 270, 86 |
+| model | 1e-3, code and gain edges marked | 290 iterations, 88 points | 281, 87 | 263, 82 | 284, 88 |
 
 The run times of the short benches are listed below.
 

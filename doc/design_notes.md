@@ -951,3 +951,15 @@ behind this section are listed below.
    from a DC operating point at full supplies, could cut the period's cost
    by more than half. Neither has been run; the change would be judged on
    the search's codes at every corner and sample against SPARSE's.
+7. **Two of the model bench's inputs fall short of what the row needs**
+   (found by reading `tb/model.sp` and `leycal/model_bench.py` again after
+   the CI run at 473f0fe). The transistors' slope at gain code 0 is read in
+   period 4, the first after the gain pins fall from code 31, where the
+   chain's output drifts after a gain change (R33); without mismatch the
+   gain-0 error equals the gain-31 error at every corner (0.41 % against
+   0.41 % at tt), so the drift does not show there, but the read should
+   move to a period after the output has settled once R33 is mended. The
+   comparator's offset and noise are constants from the first cut's
+   comparator bench and an estimate, not from a block run that CI makes at
+   the corner. Both stand in the pending list (`model_g0_read`,
+   `model_comparator_params`).
