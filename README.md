@@ -559,6 +559,12 @@ stays within CI's 120 min on this machine but above the architecture's ledger of
 55 min and the specification's aim of 30 min, which `signoff/pending` lists
 (`ci_wall_time`, `ci_two_cores`). On a slower machine of the same kind the
 same runs would take about 137 min or more (design notes, entry 11.5).
+A second clean-clone CI run, at e1a8a57 (docs, pending rows and the plot
+scripts changed, no circuit or bench), took 4,901 s (82 min) on the same
+machine, with the same iteration and point counts in every run: its first
+wave of chains ran up to 40 min against 34.5, its span was 80.6 min and its
+runs added up to 631 core-minutes, so the wall time of the same work moved
+by about 6 % between two runs on one machine.
 
 The decc, linearity, settle and model benches print their own counts
 (`start_iter_per_us` and `start_points_per_us` from 0 to their first stored
